@@ -1,0 +1,9 @@
+import importlib
+
+CELLS = ["INV_X1", "TAP", "FILL1"]
+
+
+def build(name):
+    """Return the CellDrawing of a cell by its library name."""
+    module = importlib.import_module(f"elm_shield.cells.{name.lower()}")
+    return module.draw()
