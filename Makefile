@@ -4,6 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 UV := $(VENV)/bin/uv
 export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
+export UV_NATIVE_TLS ?= 1
 export PDK_ROOT ?= /opt/pdk
 KIT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RUN_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
