@@ -17,7 +17,11 @@ def main(argv=None):
             return 1
         path = os.path.join(args.out, f"{name}.gds")
         partial = path + ".part.gds"
-        cells.build(name).write(partial)
+        try:
+            cells.build(name).write(partial)
+        except ValueError as error:
+            print(f"elm_shield/cells/{name.lower()}.py: {error}", file=sys.stderr)
+            return 1
         os.replace(partial, path)
     return 0
 
