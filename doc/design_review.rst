@@ -1,0 +1,97 @@
+Design review
+=============
+
+Before any design work began, the plan went to readers who had no part in it. They got only the request and the plan, worked concrete cases through it at the worst corner with real loads, recomputed its budgets, and reported only faults that they could show with a failing case. The plan was then fixed, and *Design review of the architecture* holds each case in full. The tables below keep every finding with its severity, its fix and the test or run that covers it. Where the part is not built yet, a row names the step of *elm-shield architecture*, section "Order of work", that will build it, and a project-own row of the sign-off pending list holds it until its cover runs. A later change to the architecture gets the same review and adds its rows here.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 25 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - A slave node joined to its master node by a plain transmission gate sets two equal minimum cores against each other. With the master at 1 and the slave at 0 when CLK rose, the old slave state overwrote the master at tt, all eight nodes hung near 0.52 V at ss, and with 0.5 fF more on each slave node no corner captured.
+     - high
+     - Each slave node is written through its own gate by its own inverter from a master node of opposite value, sized like the latch's write path. Case 2 below changes which master nodes feed ``s1`` and ``s3``.
+     - A capture bench at tt, ss and ff with 1 fF extra on every node of either latch, and the logic check of ``signoff`` at tt and ss. Not built yet, step 6 (DICE_DFFR_X1). The pending row ``review:R1`` holds it.
+   * - R2
+     - With the core at 1010 and RESET_B low, cutting the pull-ups of ``x0`` and ``x2`` and the pull-downs of ``x1`` and ``x3`` left the state unchanged after 2.8 to 4.75 ns in both clock phases, because the devices that would pull each node over are held off by the stored state. A parallel forcing device alone clears the core but fights the write driver of an open latch.
+     - high
+     - A parallel forcing device on every node, a series device that cuts the opposing stack, and RESET_B closing the write paths. Case 1 below adds a rule for the reset drivers.
+     - A reset bench with RESET_B low in both CLK phases and D at both levels at ss and ff, the capture bench of R1 again, and the recovery and removal arcs of ``signoff``. Not built yet, step 6 (DICE_DFFR_X1). The pending row ``review:R2`` holds it.
+   * - R3
+     - The plan named storage nodes only in the schematic. kpex names a net only from a layout label, and a KLayout extraction gave an unlabelled net the name ``$2``. Since ``signoff`` probes only labelled nets in a fault copy, every strike, the broken-feedback fault and the spacing script would find no node, or the wrong one if matched by position.
+     - high
+     - A Metal1 text label (8/25) with no pin shape on every storage net, LEF pins taken from 8/2 shapes only, and LVS keeping the schematic's port list. If Magic turns such labels into ports, kpex nets are mapped to schematic names through kpex's LVS cross-reference instead.
+     - A test that looks up every storage node by name in the kpex netlist and in the GDS, with a case whose label is removed, which must fail. Not built yet, steps 4 and 5 (DICE_LATCH_X1 and its hardening study). The pending row ``review:R3`` holds it.
+   * - R4
+     - With CLK high the slave is open, so ``m0`` and ``s2`` struck together upset a schematic flip-flop at 10 to 20 fC (tt), 10 to 15 fC (ss) and 20 to 30 fC (ff), and so did ``s0`` with ``m2``. With CLK low the same pairs upset at 50 to 200 fC. The plan struck only pairs within one latch, so the spacing check would have passed ``s2`` drawn beside ``m0``.
+     - high
+     - All 28 pairs of a flip-flop's eight nodes are struck in both stored states and both clock phases, and every pair that upsets below 2 pC goes to the spacing check.
+     - The pair-discovery run of each flip-flop's hardening study, and the spacing script over its list. Not built yet, step 6 (DICE_DFFR_X1 with its study). The pending row ``review:R4`` holds it.
+   * - R5
+     - The plan's own stage targets added up to 66 min against the 60 min limit. With measured costs (401 s for ORFS on the kit's ``gcd`` on two cores, 0.63 to 1.07 s for a 40-transistor flip-flop transient against 0.15 s for an inverter) characterisation came to about 26 min and the study to 6 to 20 min, or 79 to 93 min in all.
+     - high
+     - The demonstrator's place and route leaves CI for ``make demo``, constraint bisection runs inside one ngspice process over a narrow bracket with 3 by 3 tables, and the budget table is renewed from measured stage times at every issue.
+     - ``.ci/run`` prints the time of set-up, of each stage of ``make test`` (views, layer check, pytest, template DRC case, ``signoff run``) and the total, and each issue's closing note gives CI's total on this machine. Case 3 below shows that the renewed budget still leaves out most bisection runs.
+   * - R6
+     - The platform's Via1 has a Metal1 pad 0.21 um high. On track 1 it starts at 0.315 um, which is 0.175 um from the edge of a 0.28 um rail and under M1.b (0.18 um), so pins on tracks 1 and 7 could not be reached from Metal2.
+     - medium
+     - Rails 0.26 um wide, which leave 0.185 um.
+     - A template DRC case with Via1 pads on Metal1 tracks 1 and 7 beside both rails of abutted cells, run through the kit's KLayout DRC deck, and a fault copy with 0.28 um rails that must fail it. The routed block's DRC in step 2 repeats the check on routed wires.
+   * - R7
+     - Every kit cell draws its ties across its row edge (Activ 0.15 um, pSD 0.18 um, NWell 0.39 um and Metal1 0.22 um beyond it). A kit inverter under a mirrored 3.36 um row sharing its VDD rail broke Act.b, Cnt.f, Cnt.g1, Cnt.g2, several pSD rules and NW.c in the kit's deck. The platform's 0.44 um followpins also came within 0.12 um of a wire on track 1, and nothing in ``signoff`` judges the demonstrator.
+     - medium
+     - Bands of each site 0.84 um apart with their own rails, our ``pdn.tcl`` with 0.26 um followpins, and the kit's DRC deck run on the demonstrator's GDS with its marker count in the report.
+     - The DRC run and report of ``make demo``. Not built yet, step 8 (the demonstrator). The pending row ``review:R7`` holds it.
+   * - R8
+     - ``tapcell -distance 36`` put taps 72 um apart in alternate rows, which left diffusion 36.6 um from a tie of its well where LU.b allows 20 um. LU.a is only in the kit's maximal deck, so nothing would have checked it. The platform's ``tapcell.tcl`` only cuts rows, so the demonstrator's ElmSite bands would have had no taps.
+     - medium
+     - ``tapcell -distance 18`` (at most 18.3 um to a tie in the trial), our own LU.a script on the routed GDS, and ``tapcell`` on the ElmSite bands in the demonstrator's floorplan script.
+     - The DRC of ``signoff`` on the routed block for LU.b, and the LU.a script with its tests, where a tie 20.01 um away must fail. Not built yet, step 2 (the routed block), and step 8 for the demonstrator's bands. The pending row ``review:R8`` holds it.
+   * - R9
+     - Three register copies marked ``keep`` were synthesised by Yosys into 32 flip-flops, not 96.
+     - medium
+     - Each copy is a submodule instantiated three times under ``keep_hierarchy``, and the flow checks the counts (96 kit flip-flops and 32 voters, or 32 DICE_DFFR_X1).
+     - The demonstrator's synthesis test in CI. Not built yet, step 8 (the demonstrator). The pending row ``review:R9`` holds it.
+   * - R10
+     - The contacted gate pitch is 0.51 um, wider than a site, so INV_X4, BUF_X2 and BUF_X4 need 6, 5 and 8 sites rather than the 5, 4 and 6 first estimated.
+     - low
+     - Estimates corrected. The locked area goals still hold at the new widths (9.68, 8.06 and 12.90 um2 against 10.89, 9.07 and 14.52 um2).
+     - The area figures of ``signoff`` against the locked goals, for each cell as it is drawn (INV_X1 now, BUF_X2 in step 3, INV_X4 and BUF_X4 in step 7).
+
+Cases from a second reading
+---------------------------
+
+A second reading of the plan raised three more cases, filed as "Cases from a second review of the plan". We ran the shortest simulation that shows each case on a schematic DICE_DFFR_X1 drawn as the plan describes, with the kit's models at the typical corner (tt, 1.2 V, 25 C), and recomputed the budget case from the plan's own figures. The strike is the plan's double-exponential pulse (5 ps rise, 100 ps fall). The flip-flop, its sizes, the decks and every figure are in *Strike study of the second-reading cases*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 32 8 32
+
+   * - Case
+     - Failing case
+     - Simulated result
+     - Conclusion
+     - Rule for the part, and cover
+   * - 1
+     - One strike on the cell's shared inverted reset, or on a latch's shared write-gate drive, changes the hardened bit, and the study strikes storage nodes only.
+     - The cell stored 1. A strike on the inverted reset cleared it from 36.1 fC with CLK high and from 33.7 fC with CLK low. Strikes on the gate-drive nodes of either latch wrote D over the bit from 25.4 to 35.2 fC when D differed from Q. The two such strikes that we ran with D equal to Q held at 2 pC. Single strikes on ``m1`` and ``s0`` held at 2 pC. Each critical charge held at 0.9 times and upset at 1.1 times.
+     - not built yet
+     - No internal node may drive the reset or write-gate devices of more than one storage node, so each storage node needs its own reset and gate drivers (the case's suggested fix, which we did not simulate). Every internal driver node gets the 2 pC single-node strike in both states and phases, and the cell must hold. The rule goes to DICE_LATCH_X1 and its study (steps 4 and 5) and to DICE_DFFR_X1 (step 6). The pending row ``issue6:case1`` holds it.
+   * - 2
+     - A strike on a master node just before the falling clock edge leaves the slave wrong, because of the order in which master nodes feed the slave.
+     - With the plan's order and 1010 stored, a strike on ``m1`` starting 600 ps to 0 ps before the 50% point of the falling edge left the slave at 0101 and Q at 0, at 2 pC and down to 30 fC (10 fC held). At 2 pC strikes on ``m0``, ``m2`` and ``m3`` did the same, and so did ``m0`` and ``m2`` with 0101 stored. With the reversed order (``s1`` from ``m0``, ``s3`` from ``m2``) none of 120 runs upset, and the flip-flop still captured 1 and 0 at the rising edge.
+     - not built yet
+     - The slave is written ``s0`` from ``m1``, ``s1`` from ``m0``, ``s2`` from ``m3`` and ``s3`` from ``m2``, and the study adds single-node strikes on every master node timed across both clock edges. The order is part of the architecture, so the change there gets the same review. The rule goes to DICE_DFFR_X1 (step 6) and to DICE_DFF_X1 and DICE_SDFF_X1 (step 7). The pending row ``issue6:case2`` holds it.
+   * - 3
+     - The CI budget leaves out most bisection runs, so CI would take 70 min or more once the last flip-flops are added.
+     - Arithmetic only. The 702 constraint points at seven steps need 4,914 runs, or 24.6 min on two cores against 15 min for all of characterisation. The 1,356 screening strikes fill the study's share, and 924 critical-charge runs add 4.6 to 9.2 min. CI comes to 71 to 76 min against 60, so the case holds.
+     - not built yet
+     - Constraints and critical charges start from the committed values. Each constraint is confirmed by one run either side and each critical charge by all its pairs at 0.9 Q and one run at 1.1 Q, and a bisection runs only where that fails. The budget table counts every run. The rule goes to the characteriser's sequential arcs (step 4 on) and to the hardening study (step 5), and the stage times of ``.ci/run`` show the result. The pending row ``issue6:case3`` holds it.
