@@ -20,9 +20,9 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/lib/elm_shield_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CELL_SOURCES := elm_shield/build.py elm_shield/draw.py elm_shield/layers.py elm_shield/template.py $(wildcard elm_shield/cells/*.py)
-CHARACTERISER := $(wildcard elm_shield/characterise/*.py) elm_shield/liberty.py signoff/elm_shield.toml signoff/elm_shield.limits.toml
+CHARACTERISER := $(wildcard elm_shield/characterise/*.py) elm_shield/liberty.py signoff/elm_shield.toml signoff/elm_shield.limits.toml signoff/kit_edge.toml
 
-.PHONY: all setup test views kpex spacing core-width charges compare refresh datasheet pytest layercheck block-checks drc-cases signoff clean
+.PHONY: all setup test views kpex spacing core-width charges compare kit-reference edge refresh datasheet pytest layercheck block-checks drc-cases signoff clean
 
 all: views
 
@@ -85,10 +85,35 @@ KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 $(KIT_EXTRACTED) &:
 	signoff extract signoff/elm_shield.toml $(KIT_CELLS)
 
-build/doc/compare.md: $(EXTRACTED) $(KIT_EXTRACTED) $(LEF) $(CHARACTERISER) elm_shield/compare.py
+# KIT REFERENCE
+# The kit's own inverter and buffer characterised by our characteriser, for signoff's reference check
+# against the kit's Liberty.
+KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+REFERENCE_CELLS := sg13g2_inv_1 sg13g2_buf_2
+REFERENCE_EXTRACTED := $(REFERENCE_CELLS:%=build/kit_reference/extracted/%.spice)
+REFERENCE_LIBERTY := build/kit_reference/lib/kit_reference_typ_1p20V_25C.lib
+
+$(REFERENCE_EXTRACTED) &: signoff/kit_reference.toml
+	signoff extract signoff/kit_reference.toml $(REFERENCE_CELLS) --to build/kit_reference/extracted
+
+$(REFERENCE_LIBERTY): $(REFERENCE_EXTRACTED) $(CHARACTERISER) signoff/kit_reference.toml
+	$(PYTHON) -m elm_shield.characterise --workers $(CHAR_WORKERS) --library kit_reference --corner typ_1p20V_25C --start "" \
+	  --extracted build/kit_reference/extracted --lef $(KIT_LEF) --out build/kit_reference/lib --runs build/kit_reference/char $(REFERENCE_CELLS)
+
+kit-reference: $(REFERENCE_LIBERTY)
+	signoff run signoff/kit_reference.toml
+
+build/doc/compare.md: $(EXTRACTED) $(KIT_EXTRACTED) $(LEF) $(LIBERTY) $(REFERENCE_LIBERTY) $(CHARACTERISER) elm_shield/compare.py
 	$(PYTHON) -m elm_shield.compare --out $@
 
 compare: build/doc/compare.md
+
+# INPUT EDGE
+# Outside CI: signoff/kit_edge.toml from an ngspice run of the kit's inverter (doc/characterisation.md).
+EDGE ?= rising
+
+edge: build/extracted/sg13g2_inv_1.spice
+	$(PYTHON) -m elm_shield.characterise.edge --edge $(EDGE) --netlist $<
 
 # Copies the views just built over the committed ones, which [[rebuilt]] holds equal.
 refresh: views compare build/block/elm_block.v
@@ -104,7 +129,7 @@ datasheet:
 	$(PYTHON) -m elm_shield.datasheet
 
 # CHECKS
-STAGES := views block layercheck spacing block-checks pytest drc-cases compare signoff datasheet
+STAGES := views block layercheck spacing block-checks pytest drc-cases compare kit-reference signoff datasheet
 
 test:
 	@for stage in $(STAGES); do \

@@ -95,6 +95,23 @@ def kit_leakage(kit_cell):
     return float(value) * 1e-12
 
 
+def kit_capacitance(kit_cell, pin):
+    """An input's capacitance in a Liberty cell, in F."""
+    found = kit_cell.first("pin", pin)
+    value = found.get("capacitance") if found else None
+    if value is None:
+        raise CompareError(f"{kit_cell.name} has no capacitance on {pin}")
+    return float(value) * 1e-12
+
+
+def capacitances(library, cell):
+    """{pin: F} of a cell's inputs in a Liberty file that our characteriser wrote."""
+    found = liberty.cell(library, cell.name)
+    if found is None:
+        raise CompareError(f"{cell.name} is not in the characterised Liberty")
+    return {pin: kit_capacitance(found, pin) for pin in cell.inputs}
+
+
 def at(tables, kind, edge, slew, load):
     return getattr(tables, kind)[edge][tables.slews.index(slew)][tables.loads.index(load)]
 
@@ -156,10 +173,8 @@ def latch_report(latches):
                 lines.append(f"| {label}, D {edge} (ps) | {ps(ours.results['constraints'][(kind, edge)])} | "
                              f"{ps(kit.results['constraints'][(kind, edge)])} | {ps(liberty_constraint(kit_cell, kind, edge))} |")
         for pin in ours.cell.inputs:
-            figures = [max(tables.charge[edge] for arc_of, tables in side.results["arcs"].items() if arc_of.related == pin
-                           for edge in ("rise", "fall")) for side in (ours, kit)]
-            lines.append(f"| input capacitance of {pin}, greater edge (fF) | {figures[0] * 1e15:.2f} | {figures[1] * 1e15:.2f} | "
-                         f"{float(kit_cell.first('pin', pin).get('capacitance')) * 1e3:.2f} |")
+            lines.append(f"| input capacitance of {pin} (fF) | {ours.capacitance[pin] * 1e15:.2f} | not run | "
+                         f"{kit_capacitance(kit_cell, pin) * 1e15:.2f} |")
         mean = [sum(watts for _, watts in side.results["leakage"]) / len(side.results["leakage"]) for side in (ours, kit)]
         lines.append(f"| leakage, mean of the six states (pW) | {mean[0] * 1e12:.1f} | {mean[1] * 1e12:.1f} | {kit_leakage(kit_cell) * 1e12:.1f} |")
         lines.append(f"| area (um2) | {ours.area:.4f} | {kit.area:.4f} | |")
@@ -173,35 +188,35 @@ def report(pairs, ties, latches, corner_name):
              f"Each of our cells is set beside the kit's cell of the same function and drive at the typical corner "
              f"({corner_name}). Both are measured by the same bench, the characteriser's own sweep with the input edge "
              "that `[models] waveform` states, on the netlists that `signoff extract` writes "
-             f"(`build/extracted/CELL.spice`). The kit's own Liberty value stands beside ours for the kit's cell.", ""]
+             f"(`build/extracted/CELL.spice`). The kit's own Liberty value stands beside ours for the kit's cell. Input "
+             "capacitance is read from the Liberty that our characteriser writes, for our cells and for the kit's inverter "
+             "and buffer (`signoff/kit_reference.toml`), because it is a mean over the whole table.", ""]
     for ours, kit, kit_cell, points in pairs:
         arc = ours.cell.arcs[0]
         lines += [f"## {ours.cell.name} and {kit.cell.name}", "",
-                  "| input slew (ps) | load (fF) | edge | " + f"{ours.cell.name} delay (ps) | {kit.cell.name} delay (ps) | kit Liberty delay (ps) | "
-                  f"{ours.cell.name} transition (ps) | {kit.cell.name} transition (ps) | kit Liberty transition (ps) |",
-                  "|---|---|---|---|---|---|---|---|---|"]
+                  f"Ratio is our bench on {kit.cell.name} over the kit's Liberty.", "",
+                  "| input slew (ps) | load (fF) | edge | " + f"{ours.cell.name} delay (ps) | {kit.cell.name} delay (ps) | kit Liberty delay (ps) | ratio | "
+                  f"{ours.cell.name} transition (ps) | {kit.cell.name} transition (ps) | kit Liberty transition (ps) | ratio |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
         for slew, load in points:
             for edge in ("rise", "fall"):
-                mine, theirs = ours.results[arc], kit.results[arc]
-                lines.append(f"| {slew * 1000:g} | {load * 1000:g} | {arc.pin} {edge} | "
-                             f"{ps(at(mine, 'delay', edge, slew, load))} | {ps(at(theirs, 'delay', edge, slew, load))} | "
-                             f"{ps(kit_table(kit_cell, arc, 'delay', edge, slew, load))} | "
-                             f"{ps(at(mine, 'transition', edge, slew, load))} | {ps(at(theirs, 'transition', edge, slew, load))} | "
-                             f"{ps(kit_table(kit_cell, arc, 'transition', edge, slew, load))} |")
-        bench = [at(kit.results[arc], "delay", edge, slew, load) for slew, load in points for edge in ("rise", "fall")]
-        published = [kit_table(kit_cell, arc, "delay", edge, slew, load) for slew, load in points for edge in ("rise", "fall")]
-        shares = [100 * (1 - mine / theirs) for mine, theirs in zip(bench, published)]
-        lines += ["", f"On {kit.cell.name} itself the bench gives delays {min(shares):.0f} to {max(shares):.0f}% below the kit's "
-                  "Liberty at these points.", ""]
-        lines += [f"| figure | {ours.cell.name} | {kit.cell.name} |", "|---|---|---|"]
+                row = [f"{slew * 1000:g}", f"{load * 1000:g}", f"{arc.pin} {edge}"]
+                for kind in ("delay", "transition"):
+                    bench, published = at(kit.results[arc], kind, edge, slew, load), kit_table(kit_cell, arc, kind, edge, slew, load)
+                    row += [ps(at(ours.results[arc], kind, edge, slew, load)), ps(bench), ps(published), f"{bench / published:.3f}"]
+                lines.append("| " + " | ".join(row) + " |")
+        lines.append("")
+        lines += [f"| figure | {ours.cell.name} | {kit.cell.name} | kit Liberty | ratio |", "|---|---|---|---|---|"]
         for pin in ours.cell.inputs:
-            figures = [max(tables.charge[edge] for arc_of, tables in side.results.items() if arc_of.related == pin
-                           for edge in ("rise", "fall")) for side in (ours, kit)]
-            lines.append(f"| input capacitance of {pin} at {points[0][0] * 1000:g} ps and {points[0][1] * 1000:g} fF, greater edge (fF) | {figures[0] * 1e15:.2f} | {figures[1] * 1e15:.2f} |")
+            published = kit_capacitance(kit_cell, pin)
+            lines.append(f"| input capacitance of {pin} (fF) | {ours.capacitance[pin] * 1e15:.2f} | {kit.capacitance[pin] * 1e15:.2f} | "
+                         f"{published * 1e15:.2f} | {kit.capacitance[pin] / published:.3f} |")
         leakages = [next(iter(side.results.values())).leakage for side in (ours, kit)]
         mean = [sum(watts for _, watts in leakage) / len(leakage) for leakage in leakages]
-        lines.append(f"| leakage, mean of input states (pW) | {mean[0] * 1e12:.1f} | {mean[1] * 1e12:.1f} |")
-        lines.append(f"| area (um2) | {ours.area:.4f} | {kit.area:.4f} |")
+        published = kit_leakage(kit_cell)
+        lines.append(f"| leakage, mean of input states (pW) | {mean[0] * 1e12:.1f} | {mean[1] * 1e12:.1f} | {published * 1e12:.1f} | "
+                     f"{mean[1] / published:.3f} |")
+        lines.append(f"| area (um2) | {ours.area:.4f} | {kit.area:.4f} | | |")
         lines.append("")
     lines += tie_report(ties)
     lines += latch_report(latches)
@@ -213,6 +228,7 @@ class Side:
     cell: cells.CellModel
     results: dict
     area: float
+    capacitance: dict = None       # {input: F} from the characterised Liberty
 
 
 def main(argv=None):
@@ -220,6 +236,9 @@ def main(argv=None):
     parser.add_argument("--out", default="build/doc/compare.md")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--lib", default=f"build/lib/elm_shield_{CORNER}.lib", help="our characterised Liberty")
+    parser.add_argument("--reference", default=f"build/kit_reference/lib/kit_reference_{CORNER}.lib",
+                        help="the kit cells' Liberty from our characteriser")
     parser.add_argument("--runs", default="build/char/compare")
     parser.add_argument("--workers", type=int, default=int(os.environ.get("CHAR_WORKERS", "2")))
     args = parser.parse_args(argv)
@@ -227,6 +246,7 @@ def main(argv=None):
         corner = next(corner for corner in config.corners() if corner.name == CORNER)
         kit = config.kit_library(corner)
         thresholds, waveform = config.thresholds(kit), config.waveform()
+        ours_library, reference_library = liberty.read(args.lib), liberty.read(args.reference)
         workers_pool = pool.Pool(args.runs, args.workers)
         kit_lef = os.path.join(config.pdk_root(), KIT_LEF)
         pairs = []
@@ -234,9 +254,9 @@ def main(argv=None):
             ours_cell = cells.model(ours_name)
             kit_cell_model = kit_model(ours_cell, kit_name)
             ours = Side(ours_cell, measure(ours_cell, os.path.join(args.extracted, f"{ours_name}.spice"), corner, waveform, thresholds, kit, workers_pool, points),
-                        characterise.area(os.path.join(args.lef, f"{ours_name}.lef"), ours_name))
+                        characterise.area(os.path.join(args.lef, f"{ours_name}.lef"), ours_name), capacitances(ours_library, ours_cell))
             theirs = Side(kit_cell_model, measure(kit_cell_model, os.path.join(args.extracted, f"{kit_name}.spice"), corner, waveform, thresholds, kit, workers_pool, points),
-                          characterise.area(kit_lef, kit_name))
+                          characterise.area(kit_lef, kit_name), capacitances(reference_library, kit_cell_model))
             pairs.append((ours, theirs, liberty.cell(kit, kit_name), points))
         ties = []
         for ours_name, kit_name in TIES:
@@ -256,7 +276,8 @@ def main(argv=None):
                 netlist = os.path.join(args.extracted, f"{name}.spice")
                 arcs = measure(cell, netlist, corner, waveform, thresholds, kit, workers_pool, points, leakage=False)
                 constraints, leakage = measure_latch(cell, netlist, corner, waveform, thresholds, workers_pool)
-                sides.append(Side(cell, {"arcs": arcs, "constraints": constraints, "leakage": leakage}, characterise.area(lef, name)))
+                sides.append(Side(cell, {"arcs": arcs, "constraints": constraints, "leakage": leakage}, characterise.area(lef, name),
+                                  capacitances(ours_library, cell) if cell is ours_cell else None))
             latches.append((sides[0], sides[1], liberty.cell(kit, kit_name), points))
         text = report(pairs, ties, latches, CORNER)
     except (CompareError, characterise.CharacteriseError, config.ConfigError, liberty.LibertyError, deck.DeckError,

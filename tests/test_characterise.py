@@ -24,10 +24,10 @@ def inverter_sweep(slews=(0.1, 0.2), loads=(0.01, 0.02)):
 
 def good_values(vdd=1.2, delay=50e-12):
     """One run's results for an inverter: Y falls after the first edge and rises after the second."""
-    return {"d1": delay, "t1": 40e-12, "b1": vdd, "s1": 0.0, "q1": -3e-15 * vdd, "p1": -1e-15, "g1": 3e-15,
-            "iq1": 0.0, "ip1": 0.0, "ig1": 0.0,
-            "d2": delay * 1.2, "t2": 45e-12, "b2": 0.0, "s2": vdd, "q2": 3e-15 * vdd, "p2": -20e-15, "g2": 1e-15,
-            "iq2": 0.0, "ip2": 0.0, "ig2": 0.0}
+    return {"d1": delay, "t1": 40e-12, "b1": vdd, "s1": 0.0, "c1": -3e-15 * 0.4 * vdd, "ic1": 0.0, "p1": -1e-15, "g1": 3e-15,
+            "ip1": 0.0, "ig1": 0.0,
+            "d2": delay * 1.2, "t2": 45e-12, "b2": 0.0, "s2": vdd, "c2": 3e-15 * 0.4 * vdd, "ic2": 0.0, "p2": -20e-15, "g2": 1e-15,
+            "ip2": 0.0, "ig2": 0.0}
 
 
 def output_text(plan, values_of=None, drop=None):
@@ -47,10 +47,11 @@ def test_parse_reads_every_run():
     assert found["0_1_1"]["d1"] == pytest.approx(50e-12)
 
 
-def test_missing_measurement_fails():
+@pytest.mark.parametrize("name", ["t2", "c1", "ic2"])
+def test_missing_measurement_fails(name):
     plan = inverter_sweep()
-    with pytest.raises(sweep.MeasureError, match="lacks t2"):
-        sweep.parse(output_text(plan, drop="t2"), plan)
+    with pytest.raises(sweep.MeasureError, match=f"lacks {name}"):
+        sweep.parse(output_text(plan, drop=name), plan)
 
 
 def test_failed_measure_line_fails():
@@ -220,14 +221,67 @@ def test_slowest_side_state_is_taken(slow_state):
     assert tables.delay["fall"][0, 0] == pytest.approx(90e-12 * 1.2)
 
 
-@pytest.mark.parametrize("rise, fall", [(3e-15, 2e-15), (2e-15, 3e-15)])
-def test_capacitance_is_the_greater_edge(rise, fall):
+@pytest.mark.parametrize("rise, fall", [((3e-15, 2.5e-15, 3.5e-15), (2e-15, 1.5e-15, 2.5e-15)),
+                                        ((2e-15, 1.5e-15, 2.5e-15), (3e-15, 2.5e-15, 3.5e-15))])
+def test_capacitance_is_the_mean_of_rise_and_fall(rise, fall):
     tables = sweep.ArcTables([0.1], [0.01], {"rise": [[1e-10]], "fall": [[1e-10]]}, {"rise": [[1e-10]], "fall": [[1e-10]]},
                              {"rise": [[1e-15]], "fall": [[1e-15]]}, {"rise": rise, "fall": fall},
                              [({"A": 0}, 1e-11), ({"A": 1}, 3e-11)])
     text = "\n".join(writer.cell_lines(INV, 4.8384, {INV.arcs[0]: tables}))
-    assert "      capacitance : 0.003 ;" in text
+    assert "      capacitance : 0.0025 ;" in text
+    assert f"      rise_capacitance_range ({rise[1] * 1e12:g}, {rise[2] * 1e12:g}) ;" in text
+    assert f"      fall_capacitance : {fall[0] * 1e12:g} ;" in text
     assert "cell_leakage_power : 20 ;" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_with_two_arcs_takes_the_arc_of_greater_mean(order):
+    def tables(mean):
+        return sweep.ArcTables([0.1], [0.01], {}, {}, {}, {"rise": (mean, mean / 2, mean * 2), "fall": (mean, mean, mean)}, [])
+
+    arcs = [(AND_OR.arcs[0], tables(2e-15)), (cells.Arc("A", "Z", "positive_unate"), tables(3e-15))][::order]
+    rise, fall = writer.pin_capacitance(dict(arcs), "A")
+    assert rise == (3e-15, 1.5e-15, 6e-15) and fall == (3e-15,) * 3
+    assert writer.pin_capacitance(dict(arcs), "B") == (None, None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_capacitance_is_the_mean_over_the_grid(order):
+    # Charge from the edge's start to its 50% point over 0.4 of the supply: 1.2 fF, 1.8, 2.4 and 3.0 fF at the
+    # four points, so the mean is 2.1 fF, the least 1.2 and the greatest 3.0, in either order over the grid.
+    plan = inverter_sweep()
+    figures = [1.2e-15, 1.8e-15, 2.4e-15, 3.0e-15][::order]
+    values = {}
+    for run, farads in zip(plan.runs, figures):
+        one = good_values()
+        one.update(c1=-farads * 0.4 * 1.2, c2=farads * 0.4 * 1.2)
+        values[run.tag] = one
+    tables = sweep.reduce(plan, sweep.parse(output_text(plan, values), plan), THRESHOLDS)
+    for edge in ("rise", "fall"):
+        assert tables.capacitance[edge] == (pytest.approx(2.1e-15), pytest.approx(1.2e-15), pytest.approx(3.0e-15))
+
+
+def test_standing_current_is_taken_out_of_the_pin_charge():
+    plan = inverter_sweep(slews=(0.1,), loads=(0.01,))
+    run = plan.runs[0]
+    one = good_values()
+    width = run.edges[0].centre - run.edges[0].start
+    one.update(c1=-3e-15 * 0.4 * 1.2 + 1e-6 * width, ic1=1e-6)
+    tables = sweep.reduce(plan, sweep.parse(output_text(plan, {run.tag: one}), plan), THRESHOLDS)
+    assert tables.capacitance["rise"][0] == pytest.approx(3e-15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_capacitance_takes_the_greater_side_state_at_a_point(order):
+    plan = sweep.plan(AND_OR, AND_OR.arcs[0], TYPICAL, [0.1], [0.01], RAMP, THRESHOLDS)
+    figures = [2e-15, 4e-15, 3e-15][::order]
+    values = {}
+    for run, farads in zip(plan.runs, figures):
+        one = good_values()
+        one.update(b1=0.0, s1=1.2, b2=1.2, s2=0.0, c1=-farads * 0.4 * 1.2, c2=farads * 0.4 * 1.2)
+        values[run.tag] = one
+    tables = sweep.reduce(plan, sweep.parse(output_text(plan, values), plan), THRESHOLDS)
+    assert tables.capacitance["rise"][0] == pytest.approx(4e-15)
 
 
 # MEASUREMENT
@@ -237,7 +291,7 @@ def test_energy_is_the_mean_of_supply_and_ground_less_the_load():
     tables = sweep.reduce(plan, found, THRESHOLDS)
     # Rise: supply 1.2 V x 20 fC and ground 1.2 V x 1 fC, less half of 10 fF x 1.44 V2.
     assert tables.energy["rise"][0, 0] == pytest.approx((24e-15 + 1.2e-15) / 2 - 7.2e-15)
-    assert tables.charge == {"rise": pytest.approx(3e-15), "fall": pytest.approx(3e-15)}
+    assert tables.capacitance == {edge: (pytest.approx(3e-15),) * 3 for edge in ("rise", "fall")}
     assert tables.leakage == [({"A": 0}, pytest.approx(3.72e-11)), ({"A": 1}, pytest.approx(3.72e-11))]
 
 
@@ -294,6 +348,25 @@ def test_unknown_kit_corner_fails():
         config.kit_library(config.Corner("nokit", "tt", 1.2, 25))
 
 
+def test_kit_cell_area_comes_from_the_kit_lef():
+    lef = os.path.join(config.pdk_root(), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+    assert characterise.area(lef, "sg13g2_inv_1") == pytest.approx(5.4432)
+
+
+def test_kit_cells_are_models_but_not_library_cells():
+    assert cells.model("sg13g2_buf_2").arcs[0].sense == "positive_unate" and "sg13g2_buf_2" not in cells.CELLS
+    with pytest.raises(KeyError, match="nokit_inv_1"):
+        cells.model("nokit_inv_1")
+
+
+def test_empty_start_folder_reaches_the_netlists(tmp_path, capsys):
+    # An empty start folder reads no committed Liberty, so the missing extraction is what stops the run.
+    from elm_shield.characterise import __main__ as command
+    status = command.main(["--start", "", "--corner", "typ_1p20V_25C", "--extracted", str(tmp_path), "--library", "kit_reference",
+                           "--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "lib"), "sg13g2_inv_1"])
+    assert status == 1 and "sg13g2_inv_1.spice: extracted netlist not found" in capsys.readouterr().err
+
+
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(characterise.CharacteriseError, match="LEF not found"):
         characterise.area(str(tmp_path / "INV_X1.lef"), "INV_X1")
@@ -319,10 +392,17 @@ def test_pool_folders_hold_the_spiceinit(tmp_path):
 
 
 # SECOND SIMULATION
+def edge_points():
+    """The points of [models] waveform as a B-source pwl() list, held flat beyond its ends."""
+    points = config.waveform()
+    points = [(points[0][0] - 1e3, 0.0)] + points + [(points[-1][0] + 1e3, 1.0)]
+    return ", ".join(f"{time:g}, {share:g}" for time, share in points)
+
+
 def deck_written_apart(folder, case):
     """{name: value} of the result line of a deck in tests/cases, run in folder on the built netlists."""
     shutil.copy(os.path.join(config.pdk_root(), config.SPICEINIT), folder / ".spiceinit")
-    text = open(case).read().replace("build/extracted", os.path.abspath("build/extracted"))
+    text = open(case).read().replace("build/extracted", os.path.abspath("build/extracted")).replace("EDGE_POINTS", edge_points())
     (folder / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=config.pdk_root()))
@@ -346,6 +426,20 @@ def test_fall_delay_against_a_deck_written_apart(tmp_path):
     for edge in ("rise", "fall"):
         assert tabled[edge] == pytest.approx(simulated[edge], rel=0.03)
     assert abs(tabled["fall"] - simulated["rise"]) > 0.03 * simulated["rise"]
+
+
+def test_capacitance_against_a_deck_written_apart(tmp_path):
+    """INV_X1's typical capacitance ranges end at 2.51 ns and 1 fF, against tests/cases/inv_x1_capacitance.sp."""
+    pin = liberty.cell(liberty.read("build/lib/elm_shield_typ_1p20V_25C.lib"), "INV_X1").first("pin", "A")
+    greatest = {edge: pin.numbers(f"{edge}_capacitance_range")[1] * 1e-12 for edge in ("rise", "fall")}
+
+    found = deck_written_apart(tmp_path, "tests/cases/inv_x1_capacitance.sp")
+    simulated = {edge: abs(found[f"charge_{edge}"]) / (0.4 * 1.2) for edge in ("rise", "fall")}
+
+    # Rise and fall differ by 4 percent here, so 1 percent catches a swapped edge as well as a wrong swing.
+    for edge in ("rise", "fall"):
+        assert greatest[edge] == pytest.approx(simulated[edge], rel=0.01)
+    assert abs(greatest["rise"] - simulated["fall"]) > 0.01 * simulated["fall"]
 
 
 def test_tie_against_a_deck_written_apart(tmp_path):

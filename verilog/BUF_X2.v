@@ -7,7 +7,7 @@ module BUF_X2 (X, A);
   assign X = A;
 
   specify
-    (A => X) = (0.1252, 0.1296);
+    (A => X) = (0.1342, 0.1391);
   endspecify
 endmodule
 `endcelldefine

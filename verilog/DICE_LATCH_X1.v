@@ -11,10 +11,10 @@ module DICE_LATCH_X1 (Q, D, GATE);
   assign Q = IQ;
 
   specify
-    (D => Q) = (0.2936, 0.338);
-    (posedge GATE => (Q +: D)) = (0.2714, 0.2911);
-    $setuphold(negedge GATE, D, 0.183, -0.1306);
-    $width(posedge GATE, 0.1422);
+    (D => Q) = (0.3091, 0.3504);
+    (posedge GATE => (Q +: D)) = (0.2886, 0.3044);
+    $setuphold(negedge GATE, D, 0.1866, -0.1335);
+    $width(posedge GATE, 0.1478);
   endspecify
 endmodule
 `endcelldefine

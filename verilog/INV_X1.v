@@ -7,7 +7,7 @@ module INV_X1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.1148, 0.1024);
+    (A => Y) = (0.13, 0.1168);
   endspecify
 endmodule
 `endcelldefine

@@ -51,11 +51,21 @@ CELLS = {
     "FILL1": CellModel("FILL1", "filler"),
 }
 
+# KIT CELLS
+# Characterised like our own, for signoff's reference check of the characteriser against the kit's Liberty.
+KIT_CELLS = {
+    "sg13g2_inv_1": CellModel("sg13g2_inv_1", "logic", kit="sg13g2_inv_1", inputs=("A",), functions=(("Y", "!A"),),
+                              arcs=(Arc("A", "Y", "negative_unate"),)),
+    "sg13g2_buf_2": CellModel("sg13g2_buf_2", "logic", kit="sg13g2_buf_2", inputs=("A",), functions=(("X", "A"),),
+                              arcs=(Arc("A", "X", "positive_unate"),)),
+}
+
 
 def model(name):
-    if name not in CELLS:
-        raise KeyError(f"{name} is not a cell of the library")
-    return CELLS[name]
+    found = CELLS.get(name) or KIT_CELLS.get(name)
+    if found is None:
+        raise KeyError(f"{name} is not a cell of the library or a kit cell we characterise")
+    return found
 
 
 # FUNCTIONS

@@ -62,9 +62,18 @@ def corners(path=LIMITS):
     return found
 
 
+def included(path):
+    """The configuration at path and every file it includes, in order."""
+    found = [read_toml(path)]
+    names = found[0].get("include", [])
+    for name in [names] if isinstance(names, str) else names:
+        found += included(name)
+    return found
+
+
 def waveform(path=SETTINGS):
     """The driver edge of [models] waveform, as rising (time, share of swing) points."""
-    points = read_toml(path).get("models", {}).get("waveform")
+    points = next((table["models"]["waveform"] for table in included(path) if "waveform" in table.get("models", {})), None)
     if not points:
         raise ConfigError(f"{path}: no [models] waveform")
     try:

@@ -10,7 +10,6 @@ RESOLUTION = 1e-12                     # s, the bracket left by a bisection, and
 PUSHOUT = 1.1                          # a capture that takes longer than this share of the free-running delay fails
 HELD = 0.1                             # share of the supply that a held output may move
 SETTLE = 1e-9                          # s, from the last edge that can move the output to its judging
-PLATEAU = 10e-12                       # s, the flat top of a pulse whose edges meet
 KINDS = ("setup_falling", "hold_falling", "min_pulse_width")
 
 
@@ -90,25 +89,42 @@ def edge_lines(name, source, start_level, offsets, shares, centre_vector, vdd, r
     return lines
 
 
-def pulse_lines(source, offsets, vdd, close, centres, width_vector):
-    """Control lines for the enable: high at 0, closed at close (s), then a high pulse 50% to 50% wide at each centre vector.
+FAR = 1e4                              # slews
+PULSE_NODES = ("pulse_close", "pulse_first", "pulse_second", "pulse_width", "pulse_slew")   # ns, set before each run
 
-    The pulses' edges are straight ramps, clipped where they meet, with a flat top of PLATEAU between the two
-    ramps, so that no two PWL points lie closer than the solver's steps and both ramps still cross 50% t apart.
+
+def shape_text(offsets, levels):
+    """pwl() points of an edge in slews from its threshold crossing; ngspice extends pwl() along its end segments,
+    so a flat point far out at each end holds the levels there."""
+    points = [(-FAR, levels[0])] + [(offset * 1e9, level) for offset, level in zip(offsets, levels)] + [(FAR, levels[-1])]
+    return ", ".join(f"{offset:.6g}, {level:.6g}" for offset, level in points)
+
+
+def pulse_source(enable, waveform, thresholds, vdd):
+    """Lines for an enable that is high at 0, closes, then pulses high twice, each edge shaped by the waveform.
+
+    Each pulse is the lower of its rising and its falling edge, so edges that meet are clipped at their crossing
+    and both still cross their thresholds the pulse width apart. A behavioural source takes any edge shape this
+    way, with the edges' times and slew set on the nodes of PULSE_NODES before each run.
     """
-    if len(offsets) != 2:
-        raise ConstraintError("a pulse width run needs a straight-ramp waveform of two points")
-    half = (offsets[1] - offsets[0]) / 2
-    lines = [f"if {width_vector} ge {2 * half:.6e}", f"let rise_to = {half:.6e}", f"let fall_from = {width_vector} - {half:.6e}",
-             f"let peak = {vdd:g}", "else", f"let rise_to = ({width_vector} - {PLATEAU:.0e}) / 2",
-             f"let fall_from = ({width_vector} + {PLATEAU:.0e}) / 2", f"let peak = {vdd:g} * (rise_to + {half:.6e}) / {2 * half:.6e}", "end"]
-    words = ["0", f"{vdd:g}", f"{close - half:.6e}", f"{vdd:g}", f"{close + half:.6e}", "0"]
-    for number, centre in enumerate(centres):
-        lines += [f"let p{number}a = {centre} - {half:.6e}", f"let p{number}b = {centre} + rise_to",
-                  f"let p{number}c = {centre} + fall_from", f"let p{number}d = {centre} + {width_vector} + {half:.6e}"]
-        words += [f"$&p{number}a", "0", f"$&p{number}b", "$&peak", f"$&p{number}c", "$&peak", f"$&p{number}d", "0"]
-    lines.append(f"alter @{source}[pwl] = [ {' '.join(words)} ]")
-    return lines
+    rise_offsets, rise_shares = ramp(waveform, thresholds, True, 1.0)
+    fall_offsets, fall_shares = ramp(waveform, thresholds, False, 1.0)
+    rise = shape_text(rise_offsets, rise_shares)
+    fall = shape_text(fall_offsets, [1 - share for share in fall_shares])
+    close, first, second, width, slew = (f"v({name})" for name in PULSE_NODES)
+
+    def edge(start, shape):
+        return f"pwl((time * 1e9 - {start}) / {slew}, {shape})"
+
+    pulses = [f"min({edge(start, rise)}, {edge(f'{start} - {width}', fall)})" for start in (first, second)]
+    lines = [f"v{name} {name} 0 dc 1" for name in PULSE_NODES]
+    return lines + [f"b{deck.node(enable)} {deck.node(enable)} 0 v = {vdd:g} * max({edge(close, fall)}, max({pulses[0]}, {pulses[1]}))"]
+
+
+def pulse_lines(close, slew):
+    """Control lines that place the closing edge at close (s), the pulses at the vectors tg and tg2, t wide."""
+    values = (f"{close * 1e9:.6g}", "tg * 1e9", "tg2 * 1e9", "t * 1e9", f"{slew:.6g}")
+    return [f"alter v{name} dc = {value}" for name, value in zip(PULSE_NODES, values)]
 
 
 class Bench:
@@ -207,10 +223,8 @@ class Bench:
         vdd, th = self.vdd, self.thresholds
         enable, output = deck.node(self.enable), deck.node(self.output)
         period = self.period(point)
-        enable_offsets, _ = ramp(self.waveform, th, True, point.enable_slew)
         up_offsets, up_shares = ramp(self.waveform, th, True, SLEWS[0])
         down_offsets, down_shares = ramp(self.waveform, th, False, SLEWS[0])
-        enable_span = span(self.waveform, th, point.enable_slew)
         lines = [f"let tg2 = tg + {period:.6e}", f"let td = {self.first_data(point):.6e}", f"let td2 = td + {period:.6e}"]
         words = ["0", "0"]
         for name, centre_vector, offsets, shares in (("u", "td", up_offsets, up_shares), ("w", "td2", down_offsets, down_shares)):
@@ -218,7 +232,7 @@ class Bench:
                 lines.append(f"let {name}{number} = {centre_vector} + ({offset:.6e})")
                 words += [f"$&{name}{number}", f"{share * vdd if name == 'u' else (1 - share) * vdd:g}"]
         lines.append(f"alter @{deck.source(self.data)}[pwl] = [ {' '.join(words)} ]")
-        lines += pulse_lines(deck.source(self.enable), enable_offsets, vdd, deck.PRE_EDGE + enable_span / 2, ("tg", "tg2"), "t")
+        lines += pulse_lines(deck.PRE_EDGE + span(self.waveform, th, point.enable_slew) / 2, point.enable_slew)
         lines.append(f"tran 1p {stop:.6e} 0 {deck.MAX_STEP:.0e}")
         middle_in = th.input_rise * vdd
         if reference:
@@ -253,9 +267,12 @@ def text(constraint, ports, netlist, waveform, thresholds):
     lines.append(deck.instance(cell, ports))
     lines += [f"vvdd {deck.node('VDD')} 0 {vdd:g}", f"vvss {deck.node('VSS')} 0 0"]
     old = 0.0 if bench.rising else vdd
-    lines += [f"{deck.source(bench.data)} {deck.node(bench.data)} 0 pwl(0 {old:g} 1 {old:g})",
-              f"{deck.source(bench.enable)} {deck.node(bench.enable)} 0 pwl(0 {vdd:g} 1 {vdd:g})",
-              f"cload {deck.node(bench.output)} 0 {LOAD * 1e-12:.6e}"]
+    lines.append(f"{deck.source(bench.data)} {deck.node(bench.data)} 0 pwl(0 {old:g} 1 {old:g})")
+    if constraint.kind == "min_pulse_width":
+        lines += pulse_source(bench.enable, waveform, thresholds, vdd)
+    else:
+        lines.append(f"{deck.source(bench.enable)} {deck.node(bench.enable)} 0 pwl(0 {vdd:g} 1 {vdd:g})")
+    lines.append(f"cload {deck.node(bench.output)} 0 {LOAD * 1e-12:.6e}")
     # Vectors made before the first transient live in the constant plot, so destroy all keeps them. Comparisons
     # are written gt and lt, because ngspice reads > in a control line as a redirection.
     lines += [".control", "set num_threads=1"] + [f"let {name} = 0" for name in KEPT]

@@ -201,7 +201,8 @@ def start_index(committed, cell, arc):
     return slews, loads
 
 
-def characterise(names, corner_names, workers, out, extracted, lefs, folder, start):
+def characterise(names, corner_names, workers, out, extracted, lef, folder, start, library="elm_shield"):
+    """Liberty a corner, named library_CORNER.lib; lef is a path with {cell} in it."""
     corners = [corner for corner in config.corners() if not corner_names or corner.name in corner_names]
     if corner_names and len(corners) != len(corner_names):
         raise CharacteriseError(f"unknown corner among {', '.join(corner_names)}")
@@ -209,7 +210,8 @@ def characterise(names, corner_names, workers, out, extracted, lefs, folder, sta
     models = [cells.model(name) for name in names]
     kits = {corner.name: config.kit_library(corner) for corner in corners}
     thresholds = {corner.name: config.thresholds(kits[corner.name]) for corner in corners}
-    committed_libraries = {corner.name: committed_library(os.path.join(start, f"elm_shield_{corner.name}.lib")) for corner in corners}
+    committed_libraries = {corner.name: committed_library(os.path.join(start, f"{library}_{corner.name}.lib")) if start else None
+                           for corner in corners}
 
     jobs = []
     for cell in models:
@@ -257,8 +259,8 @@ def characterise(names, corner_names, workers, out, extracted, lefs, folder, sta
                 results["arcs"] = {job.arc: job.tables for job in jobs if job.cell is cell and job.corner is corner}
             else:
                 results = {job.arc: job.tables for job in jobs if job.cell is cell and job.corner is corner}
-            entries.append((cell, area(os.path.join(lefs, f"{cell.name}.lef"), cell.name), results))
-        name = f"elm_shield_{corner.name}"
+            entries.append((cell, area(lef.format(cell=cell.name), cell.name), results))
+        name = f"{library}_{corner.name}"
         text = writer.library_text(name, corner, thresholds[corner.name], entries, "elm_shield/characterise")
         path = os.path.join(out, f"{name}.lib")
         with open(path + ".part", "w") as handle:

@@ -8,7 +8,10 @@ from elm_shield.characterise import cells, deck
 SETTLED = 0.01                 # an output within this share of the swing from its rail has settled
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                         r"unable to open|doAnalyses|singular matrix", re.I)
-MEASURES = ("d", "t", "b", "s", "q", "p", "g", "iq", "ip", "ig")
+MEASURES = ("d", "t", "b", "s", "c", "ic", "p", "g", "ip", "ig")
+# Pin capacitance as the kit's Liberty gives it: the charge into the pin from the start of its edge to the
+# edge's 50% point, over CAPACITANCE_SWING of the supply, and the mean of that over every point of the grid.
+CAPACITANCE_SWING = 0.4
 
 
 class MeasureError(ValueError):
@@ -32,7 +35,7 @@ class Run:
     step: float = deck.MAX_STEP    # the largest time step that the transient states
     pwl: dict = None               # {input: PWL points} where the run sets every input's waveform
     directions: tuple = None       # (input rises, output rises) of each measured edge, where set
-    closing: tuple = None          # (start, end) of the enable's falling edge, whose charge is measured
+    closing: tuple = None          # (start, 50% point) of the enable's falling edge, whose charge is measured
 
 
 @dataclass
@@ -114,8 +117,8 @@ def enable_run(tag, state, slew, load, corner, waveform, thresholds, reference, 
 
     # second close, data to 0, second measured opening
     close_second = deck.make_edge(waveform, thresholds, False, closing_slew, first_window[1] - fall_shape[0], vdd)
-    closing = (close_second.start, close_second.end + CLOSED)
-    data_down = deck.make_edge(waveform, thresholds, False, DATA_SLEW, closing[1] - data_fall[0], vdd)
+    closing = (close_second.start, close_second.centre)
+    data_down = deck.make_edge(waveform, thresholds, False, DATA_SLEW, close_second.end + CLOSED - data_fall[0], vdd)
     open_second = deck.make_edge(waveform, thresholds, True, slew, data_down.end + CLOSED - rise_shape[0], vdd)
     second_window = (open_second.start, open_second.end + settle)
 
@@ -194,7 +197,7 @@ def text(sweep, ports, netlist, thresholds):
         lines.append(f"alter cload_{pin} = {run.load:.6e}")
         lines.append(f"tran 1p {run.stop:.6e} 0 {run.step:.6e}")
         measured = []
-        for number, ((input_rises, output_rises), (start, end)) in enumerate(zip(edge_directions(sweep, run), run.windows), 1):
+        for number, ((input_rises, output_rises), (start, end), edge) in enumerate(zip(edge_directions(sweep, run), run.windows, run.edges), 1):
             out = "rise" if output_rises else "fall"
             middle_in = (thresholds.input_rise if input_rises else thresholds.input_fall) * vdd
             middle_out = (thresholds.output_rise if output_rises else thresholds.output_fall) * vdd
@@ -211,19 +214,19 @@ def text(sweep, ports, netlist, thresholds):
                 f"targ v({pin}) val={second_level:.6g} td={start:.6e} {out}=1",
                 f"meas tran b{number} find v({pin}) at={start:.6e}",
                 f"meas tran s{number} find v({pin}) at={end:.6e}",
-                f"meas tran q{number} integ i({related_source}) {window}",
+                f"meas tran c{number} integ i({related_source}) from={edge.start:.6e} to={edge.centre:.6e}",
+                f"meas tran ic{number} find i({related_source}) at={edge.start:.6e}",
                 f"meas tran p{number} integ i(vvdd) {window}",
                 f"meas tran g{number} integ i(vvss) {window}",
-                f"meas tran iq{number} find i({related_source}) at={end:.6e}",
                 f"meas tran ip{number} find i(vvdd) at={end:.6e}",
                 f"meas tran ig{number} find i(vvss) at={end:.6e}",
             ]
             measured += [f"{name}{number}" for name in MEASURES]
         if run.closing:
-            start, end = run.closing
-            lines += [f"meas tran qc integ i({related_source}) from={start:.6e} to={end:.6e}",
-                      f"meas tran iqc find i({related_source}) at={end:.6e}"]
-            measured += ["qc", "iqc"]
+            start, centre = run.closing
+            lines += [f"meas tran cc integ i({related_source}) from={start:.6e} to={centre:.6e}",
+                      f"meas tran icc find i({related_source}) at={start:.6e}"]
+            measured += ["cc", "icc"]
         lines.append(f"echo @@ {run.tag} " + " ".join(f"{name} $&{name}" for name in measured))
         lines.append("destroy all")
 
@@ -281,7 +284,7 @@ def results(output, expected, tolerated=None):
 
 def parse(output, sweep):
     """{tag: {name: value}} of every run and leakage state; anything missing, garbled or in error fails."""
-    expected = {run.tag: [f"{name}{k}" for k in (1, 2) for name in MEASURES] + (["qc", "iqc"] if run.closing else [])
+    expected = {run.tag: [f"{name}{k}" for k in (1, 2) for name in MEASURES] + (["cc", "icc"] if run.closing else [])
                 for run in sweep.runs}
     expected |= {f"leak{k}": ["supply"] for k in range(len(sweep.leakage_states))}
     return results(output, expected)
@@ -295,7 +298,7 @@ class ArcTables:
     delay: dict
     transition: dict
     energy: dict
-    charge: dict                   # input charge over swing at the lightest point, keyed by the input edge
+    capacitance: dict              # {input edge: (mean, least, greatest)} of the pin capacitance over the grid, in F
     leakage: list                  # (state, watts)
     between: dict = None           # {point name: {"delay": {edge: s}, "transition": {edge: s}}} off the grid
 
@@ -312,14 +315,15 @@ def reduce(sweep, found, thresholds):
     transition = {edge: np.full(shape, -np.inf) for edge in ("rise", "fall")}
     energy = {edge: np.full(shape, -np.inf) for edge in ("rise", "fall")}
     between = {}
-    charge = {"rise": 0.0, "fall": 0.0}
+    capacitance = {edge: np.full(shape, -np.inf) for edge in ("rise", "fall")}
+    swing = CAPACITANCE_SWING * vdd
     on_grid = False
     for run in sweep.runs:
         values = found[run.tag]
         name = run.tag.split("_", 1)[1]
         place = tuple(int(part) for part in name.split("_")) if name[0].isdigit() else None
         on_grid |= place is not None
-        for number, ((input_rises, output_rises), (start, end)) in enumerate(zip(edge_directions(sweep, run), run.windows), 1):
+        for number, ((input_rises, output_rises), (start, end), input_edge) in enumerate(zip(edge_directions(sweep, run), run.windows, run.edges), 1):
             edge = "rise" if output_rises else "fall"
             where = f"run {run.tag} of {sweep.cell.name} at {sweep.corner.name}"
             check_level(values[f"b{number}"], 0.0 if output_rises else vdd, vdd, f"{sweep.arc.pin} before edge {number} of {where}")
@@ -337,16 +341,16 @@ def reduce(sweep, found, thresholds):
             delay[edge][place] = max(delay[edge][place], took)
             transition[edge][place] = max(transition[edge][place], slew)
             energy[edge][place] = max(energy[edge][place], internal)
-            if place == (0, 0):
-                delivered = -(values[f"q{number}"] - values[f"iq{number}"] * width)
-                key = "rise" if input_rises else "fall"
-                charge[key] = max(charge[key], abs(delivered) / vdd)
-        if place == (0, 0) and run.closing:
-            delivered = -(values["qc"] - values["iqc"] * (run.closing[1] - run.closing[0]))
-            charge["fall"] = max(charge["fall"], abs(delivered) / vdd)
+            delivered = -(values[f"c{number}"] - values[f"ic{number}"] * (input_edge.centre - input_edge.start))
+            key = "rise" if input_rises else "fall"
+            capacitance[key][place] = max(capacitance[key][place], abs(delivered) / swing)
+        if place is not None and run.closing:
+            delivered = -(values["cc"] - values["icc"] * (run.closing[1] - run.closing[0]))
+            capacitance["fall"][place] = max(capacitance["fall"][place], abs(delivered) / swing)
     if on_grid:
-        for table in (*delay.values(), *transition.values(), *energy.values()):
+        for table in (*delay.values(), *transition.values(), *energy.values(), *capacitance.values()):
             if not np.isfinite(table).all():
                 raise MeasureError(f"{sweep.cell.name} {sweep.arc.related} to {sweep.arc.pin}: a table point has no run")
     leakage = [(state, found[f"leak{k}"]["supply"] * vdd) for k, state in enumerate(sweep.leakage_states)]
-    return ArcTables(sweep.slews, sweep.loads, delay, transition, energy, charge, leakage, between)
+    figures = {edge: (float(table.mean()), float(table.min()), float(table.max())) for edge, table in capacitance.items()} if on_grid else None
+    return ArcTables(sweep.slews, sweep.loads, delay, transition, energy, figures, leakage, between)

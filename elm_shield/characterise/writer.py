@@ -83,6 +83,14 @@ def constraint_lines(cell, pin, constraints):
     return lines
 
 
+def pin_capacitance(results, pin):
+    """(rise, fall) of an input, each (mean, least, greatest) in F, from the arc of greatest mean; (None, None) with no arc."""
+    measured = [tables.capacitance for arc, tables in results.items() if arc.related == pin]
+    if not measured:
+        return None, None
+    return tuple(max((found[edge] for found in measured), key=lambda value: value[0]) for edge in ("rise", "fall"))
+
+
 def cell_lines(cell, area, results):
     """A cell group. results maps each arc to its ArcTables, holds a tie's TieFigures, and is empty for a cell with no logic."""
     lines = [f"  cell ({cell.name}) {{", f"    area : {figure(area)} ;"]
@@ -112,18 +120,18 @@ def cell_lines(cell, area, results):
         lines += ["    latch (IQ, IQN) {", f'      enable : "{enable}" ;', f'      data_in : "{data}" ;', "    }"]
 
     for pin in cell.inputs:
-        charges = [tables.charge for arc, tables in results.items() if arc.related == pin]
-        if not charges:
+        rise, fall = pin_capacitance(results, pin)
+        if rise is None:
             raise ValueError(f"{cell.name}: input {pin} has no arc, so no capacitance was measured")
-        rise = max(charge["rise"] for charge in charges)
-        fall = max(charge["fall"] for charge in charges)
         slews = next(tables.slews for arc, tables in results.items() if arc.related == pin)
         lines += [f"    pin ({pin}) {{", "      direction : input ;", "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;"]
         if cell.latch and pin == cell.latch[1]:
             lines.append("      clock : true ;")
-        lines += [f"      capacitance : {figure(max(rise, fall) * 1e12)} ;",
-                  f"      rise_capacitance : {figure(rise * 1e12)} ;",
-                  f"      fall_capacitance : {figure(fall * 1e12)} ;",
+        lines += [f"      capacitance : {figure((rise[0] + fall[0]) / 2 * 1e12)} ;",
+                  f"      rise_capacitance : {figure(rise[0] * 1e12)} ;",
+                  f"      rise_capacitance_range ({figure(rise[1] * 1e12)}, {figure(rise[2] * 1e12)}) ;",
+                  f"      fall_capacitance : {figure(fall[0] * 1e12)} ;",
+                  f"      fall_capacitance_range ({figure(fall[1] * 1e12)}, {figure(fall[2] * 1e12)}) ;",
                   f"      max_transition : {figure(slews[-1])} ;"]
         lines += constraint_lines(cell, pin, constraints)
         lines.append("    }")

@@ -3,11 +3,12 @@
 .temp 25
 .include "build/extracted/INV_X1.spice"
 
-* 20 to 80 percent in 174 ps is a straight ramp of 290 ps from rail to rail
+* The input edge is [models] waveform, whose time unit is its own 20 to 80 percent time, so dividing
+* time by 174 ps gives a 174 ps slew. EDGE_POINTS stands for the file's points, put in by the test.
 xdut a y vdd vss INV_X1
 vdd vdd 0 1.2
 vss vss 0 0
-va a 0 pulse(0 1.2 0.5n 290p 290p 3n 8n)
+ba a 0 v = 1.2 * (pwl((time - 0.5n) / 174p, EDGE_POINTS) - pwl((time - 4n) / 174p, EDGE_POINTS))
 cload y 0 39f
 
 .control

@@ -22,7 +22,17 @@ A pool of workers runs the processes, each worker in its own folder under `build
 
 ## Thresholds and input edge
 
-The thresholds are read from the kit's Liberty file of the same corner: delay from 50% of the input to 50% of the output, transition from 20% to 80%, with no slew derating. The input edge is the one that `[models] waveform` states in `signoff/elm_shield.toml`, a straight ramp, scaled so that its 20% and 80% points lie one table slew apart. `signoff`'s arcs check drives the same edge.
+The thresholds are read from the kit's Liberty file of the same corner: delay from 50% of the input to 50% of the output, transition from 20% to 80%, with no slew derating. The input edge is the one that `[models] waveform` states, scaled so that its 20% and 80% points lie one table slew apart, and a falling edge is the same shape mirrored. `signoff`'s arcs check drives the same edge.
+
+The edge is shaped like a kit inverter's output, because the kit's Liberty was made with a kit gate driving each input (its release notes name a buf_1 active driver), and a straight ramp of the same 20-80% slew makes every cell look faster. `make edge` (outside CI) drives the extracted `sg13g2_inv_1` into 100 fF at the typical corner with a straight ramp of 18.6 ps, cuts each output edge where it leaves 0.1% and reaches 99.9% of the swing, and writes its points in units of the edge's own 20-80% time to `signoff/kit_edge.toml`, which `signoff/elm_shield.toml` and `signoff/kit_reference.toml` both include. The two output edges of the kit inverter differ by at most 0.034 of the swing at equal time, and `signoff` takes one shape for both input edges, so the kit's tables of `sg13g2_inv_1` and `sg13g2_buf_2` were characterised with each and judged by `signoff`'s reference check (`signoff run signoff/kit_reference.toml`, on this machine on 2026-12-20):
+
+| input edge | median error of all 544 entries | inv_1 cell_rise | inv_1 cell_fall | inv_1 rise_transition | inv_1 fall_transition | buf_2, greatest of its four tables |
+|---|---|---|---|---|---|---|
+| straight ramp | 3.16% | 5.82% | 7.08% | 5.62% | 7.66% | 2.43% |
+| the inverter's rising output | 1.36% | 2.36% | 0.63% | 3.41% | 0.96% | 1.75% |
+| the inverter's falling output | 1.47% | 0.49% | 2.36% | 0.80% | 2.79% | 1.95% |
+
+Each table column is the median error of that table. The rising output fits best over both cells and is the committed shape. Its misses are those of the other edge: an inverter's output rise follows a falling input, which the mirrored rising shape drives, and there inv_1's cell_rise and rise_transition stay 2.4% and 3.4% above the kit's tables at the median.
 
 ## Tables
 
@@ -44,7 +54,7 @@ Setup and hold of D to the falling GATE and the least width of a high GATE pulse
 | hold, `hold_falling` | D moves to the new value t after the 50% point of GATE's fall | Q stays within 10% of the supply of the stored value throughout |
 | pulse width, `min_pulse_width` | the latch closes, D moves, and GATE pulses high, t wide from 50% to 50%, once to store 1 over 0 and once to store 0 over 1 | both captures pass, each within 1.1 times the free-running GATE to Q delay |
 
-The free-running delay is measured in the same process, at the passing end of the search. A GATE pulse narrower than its own edges is clipped where the ramps meet, with a flat top of 10 ps between them, so that its 50% points still lie t apart. A transient that ngspice stops with 'timestep too small' before its end counts as a failing test, and the characteriser prints how many there were. One that stops at its very last step, with every judged time behind it, is judged as it stands, and any other such report stops the characteriser. Runs near the edge of a pulse width at the slow corner stopped that way at their last step. Setup and hold tables are 3 by 3 over the data and GATE slews of 18.6 ps, 516 ps and 2.51 ns, the ends and second point of the kit's own constraint index, and the pulse width is a table over the same three GATE slews. A rise constraint is that of a rising D. Q carries 5 fF in every constraint run.
+The free-running delay is measured in the same process, at the passing end of the search. A GATE pulse is the lower of a rising and a falling edge of the input shape, written as a behavioural source (`pwl()` of time), so a pulse narrower than its own edges is clipped where they cross and its 50% points still lie t apart for any shape of edge. `tests/test_edge.py` runs that source alone in ngspice and finds the 50% points within 0.1 ps of their places. A transient that ngspice stops with 'timestep too small' before its end counts as a failing test, and the characteriser prints how many there were. One that stops at its very last step, with every judged time behind it, is judged as it stands, and any other such report stops the characteriser. Runs near the edge of a pulse width at the slow corner stopped that way at their last step. Setup and hold tables are 3 by 3 over the data and GATE slews of 18.6 ps, 516 ps and 2.51 ns, the ends and second point of the kit's own constraint index, and the pulse width is a table over the same three GATE slews. A rise constraint is that of a rising D. Q carries 5 fF in every constraint run.
 
 A value that is already in the committed Liberty is confirmed by two runs in one ngspice process, at 1 ps less (which must fail) and 1 ps more (which must pass). Only where a confirming run goes the other way, or no value is committed, does the process bisect, over a bracket of 0.3 ns plus the widest edge either side of zero (from zero for a pulse width), down to 1 ps. The ends of the bracket are run first, and a search whose passing end fails or whose failing end passes stops the characteriser. The characteriser prints for each table how many transients it took and how many committed values held.
 
@@ -52,26 +62,68 @@ Leakage of a latch is measured in each of its six resting states (D, GATE and th
 
 ## Capacitance, leakage and energy
 
-- Pin capacitance is the charge that the input source delivers over an edge, less its standing current, divided by the swing. It is taken at the lightest point of the grid, and `capacitance` is the greater of the rise and fall values.
+- Pin capacitance is measured as the kit's Liberty gives it, as described in the next section.
 - Leakage is the power drawn from VDD at the DC operating point of each input state, run at the end of the first arc's process. `cell_leakage_power` is the mean of the states.
 - A tie cell (TIEHI, TIELO) has no input and no arc. One operating point a corner gives its leakage, the power drawn from VDD with nothing on the output, and checks that the output lies within 1% of the supply of its rail. Its Liberty holds the area, the leakage, the supplies and the output's constant function (`"1"` or `"0"`) with no timing group, as the kit's ties have it. `signoff`'s liberty check reads it with no arc missing, its logic check simulates the constant, and its arcs check notes that there is no arc to simulate.
 - Internal energy of an output edge is the mean of the energy that VDD delivers and the energy that VSS takes back over the edge's window, less half the load's CV2. It is positive for both edges, and their sum is the energy of a full cycle less the load's CV2.
 
+## Calibration against the kit
+
+`signoff/kit_reference.toml` has our characteriser's Liberty of the kit's `sg13g2_inv_1` and `sg13g2_buf_2` judged by `signoff` as a models library. `make kit-reference` extracts both cells from the kit's layout (`signoff extract`, C only), characterises them at the typical corner from the kit's own index with the committed edge, and runs `signoff run signoff/kit_reference.toml`, whose reference check bounds the median error of all delay and slew entries against the kit's tables at 2% (its own default for extracted netlists is 10%). `make test` runs it, so CI fails when the check fails.
+
+The figures below are read from the check's reference table (`build/signoff/kit_reference/models/reference.typ_1p20V_25C.csv`) of the `make kit-reference` run on this machine on 2026-12-20 with this change's edge and characteriser. The check passed with a median error of 1.36% over 544 entries. The table holds every point of our grid, so entries at slews and loads that our refinement added (57.6 ps and 3.8, 6.6 and 12.2 fF for inv_1, 23.9 fF for buf_2) are set against the kit's table read between its own points. The last column gives the worst entry at the kit's own index points.
+
+| cell | table | median error | worst entry | worst at the kit's points |
+|---|---|---|---|---|
+| inv_1 | cell_rise | 2.36% | +21.8% at 2.51 ns, 3.8 fF | +7.0% at 2.51 ns, 1 fF |
+| inv_1 | cell_fall | 0.63% | +20.5% at 2.51 ns, 6.6 fF | +7.3% at 2.51 ns, 1 fF |
+| inv_1 | rise_transition | 3.41% | +16.2% at 329 ps, 6.6 fF | +13.7% at 18.6 ps, 1 fF (14.4 against 12.6 ps) |
+| inv_1 | fall_transition | 0.96% | +16.3% at 329 ps, 6.6 fF | +10.2% at 18.6 ps, 1 fF (11.4 against 10.4 ps) |
+| buf_2 | cell_rise | 1.22% | +3.8% at 2.51 ns, 23.9 fF | -2.3% at 96.6 ps, 46.8 fF |
+| buf_2 | cell_fall | 1.75% | -3.3% at 2.51 ns, 46.8 fF | -3.3% at 2.51 ns, 46.8 fF |
+| buf_2 | rise_transition | 1.21% | -4.2% at 329 ps, 23.9 fF | +4.2% at 174 ps, 1 fF |
+| buf_2 | fall_transition | 1.13% | +7.2% at 174 ps, 1 fF | +7.2% at 174 ps, 1 fF |
+
+The worst entries at the kit's points lie at 1 fF, where the output edge is shortest, and the greatest of them are about 1 ps. With the straight ramp that the characteriser drove before, the same check gave a median error of 3.16%, above the 2% bound, and inv_1's tables missed by 5.6 to 7.7% at the median.
+
+## Pin capacitance
+
+At every point of an arc's grid, each input edge's charge is integrated from the start of the edge to its 50% point, less the source's standing current, and divided by 0.4 of the supply. `rise_capacitance` and `fall_capacitance` are the means of those figures over the grid, `rise_capacitance_range` and `fall_capacitance_range` give their least and greatest, and `capacitance` is the mean of rise and fall. A pin with several arcs takes the arc of the greatest mean. A side state that lets the arc through gives the greater figure at a point. A latch's GATE takes its rise figure from the opening edges of the GATE to Q runs and its fall figure from their closing edge, which runs at the sharper of the table slew and 50 ps.
+
+OpenSTA loads each driver with the pin capacitance of the cells on its net, and our cells share nets with the kit's, so a figure measured another way would shift every delay into our pins against those into the kit's. The method was found by runs on six input pins of kit cells (`sg13g2_inv_1`, `sg13g2_buf_1`, `sg13g2_buf_2`, `sg13g2_inv_4`, and A and B of `sg13g2_nand2_1`) at the typical corner, on their extracted layouts, at all 49 points of each pin's own table index and with both edges, in a study outside CI on this machine on 2026-12-20:
+
+- `capacitance` is the mean of `rise_capacitance` and `fall_capacitance` to five digits on every kit cell read.
+- Only a window that ends at the input's 50% point gives the kit's ranges. There the greatest over the least of each range matches the kit's within 4.4% on all twelve pin edges (2.5% RMS). Input 10-90% misses by 20 to 23% RMS, input 0-100% by 10 to 14%, and the whole run (charge over swing, the same at every point) by 20%. Ending at 45% or 55% misses by 8 to 27%.
+- The least lies at 18.6 ps with 1 fF and the greatest at 2.51 ns with 1 fF on every pin, and the figure's place in its range fits the mean over the 49 points best (1.3% RMS, 2.2% at worst), ahead of the median (2.2%) and the range's midpoint, which the kit's fall figures (at 0.34 to 0.52 of their range) rule out.
+- The edge's shape changes the fit by a few tenths of a per cent.
+- Over the half swing that the window spans, the figures are 0.78 to 0.86 of the kit's on all six pins. The shortfall is one common factor, not the offset that a fixed extra capacitance in the kit's extraction would give. Over 0.4 of the supply the figures come within 5%. The divisor 0.4 is fitted to the kit's figures. It is not derived from a window, and no document of the kit's characterisation was at hand to confirm it.
+
+On the kit's cells, in the Liberty of the `make kit-reference` run above, our figures come out as follows.
+
+| pin | capacitance, ours and kit's (fF) | rise (fF) | fall (fF) | rise range (fF) | fall range (fF) |
+|---|---|---|---|---|---|
+| inv_1 A | 2.861 and 2.867 (-0.2%) | 2.847 and 2.919 | 2.876 and 2.816 | 2.609-3.180 and 2.576-3.266 | 2.667-3.306 and 2.570-3.245 |
+| buf_2 A | 2.707 and 2.619 (+3.3%) | 2.687 and 2.663 | 2.727 and 2.576 | 2.468-2.884 and 2.454-2.829 | 2.490-2.974 and 2.386-2.755 |
+
+Our fall figures lie above our rise figures where the kit's lie below, by 3 to 6% of the figure, and no window that the study tried turns that round while keeping the ranges. Before this change `capacitance` was the greater of the rise and fall charge over the whole swing at the lightest point, 3.09 fF on `sg13g2_inv_1` against the kit's 2.87 fF and 3.03 fF on `sg13g2_buf_2` against 2.62 fF.
+
 ## Run counts and times
 
-The figures below come from `python -m elm_shield.characterise`, starting from the committed Liberty as CI does, with eight workers on this machine on 2026-12-20, for the redrawn latch. The delay arcs were swept once each, and the latch's constraints were confirmed.
+The figures below come from `python -m elm_shield.characterise --workers 2 --corner CORNER`, one corner a run, starting from the committed Liberty as CI does, pinned to two cores (`taskset -c 0,1`) on this machine on 2026-12-20, with the kit's edge and the pin capacitance of this note. The delay arcs were swept once each.
 
-| corner | delay transients | ngspice time of the delay sweeps | latch constraint runs | committed constraint values confirmed |
-|---|---|---|---|---|
-| typ_1p20V_25C | 411 | 289.5 s | 117 | 39 of 39 |
-| slow_1p08V_125C | 424 | 329.0 s | 117 | 39 of 39 |
-| fast_1p32V_m40C | 411 | 250.0 s | 117 | 39 of 39 |
+| corner | delay transients | ngspice time of the delay sweeps | latch constraint runs | committed constraint values confirmed | wall time |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 411 | 293.7 s | 117 | 39 of 39 | 303 s |
+| slow_1p08V_125C | 424 | 296.0 s | 117 | 39 of 39 | 290 s |
+| fast_1p32V_m40C | 426 | 193.9 s | 133 | 38 of 39 | 302 s |
 
-The run wrote Liberty equal to the committed files. The latch's delay arcs take most of the delay sweeps' time: their runs are long, with four GATE edges at the table's slew in each run of the GATE to Q arc, and the steps shorter than 10 ps that sharp output edges need. Each constraint run of a confirmation took 1.5 to 2.5 s, and the whole characterisation 257 s of wall time and 19 min of processor time. With no committed value for the redrawn latch, its constraints were bisected in 638 to 653 runs a corner and the characterisation took 571 s with seven workers. CI's two-core figures are in the closing note of each change.
+Each run wrote Liberty equal to the committed files. At the fast corner one setup value of a falling D did not hold its confirmation and was bisected again, to the same value, in 16 more runs. The same runs with the straight ramp, before this change, took 209 s, 220 s and 204 s. The edge of 17 points puts a breakpoint into every transient at each of its points, and the solver shortens its steps at each, so every run is longer. The latch's delay arcs take most of the delay sweeps' time: their runs are long, with four GATE edges at the table's slew in each run of the GATE to Q arc, and the steps shorter than 10 ps that sharp output edges need. With no committed value, as after this change's new edge, the latch's constraints were bisected in 659 to 687 runs a corner, and all three corners took 1026 s with seven workers.
 
 ## Checks of our own
 
-`tests/test_characterise.py` holds the characteriser's own tests. One delay is also simulated apart from the characteriser: `tests/cases/inv_x1_delay.sp` drives INV_X1 with a plain pulse source at 174 ps and 39 fF, and its fall and rise delays must lie within 3% of the typical `cell_fall` and `cell_rise` entries. Rise and fall differ by 11% at that point, so a swapped edge or a factor of two fails the test.
+`tests/test_characterise.py` holds the characteriser's own tests. One delay is also simulated apart from the characteriser: `tests/cases/inv_x1_delay.sp` drives INV_X1 with the committed edge, written as a behavioural source from the points in `signoff/kit_edge.toml`, at 174 ps and 39 fF, and its fall and rise delays must lie within 3% of the typical `cell_fall` and `cell_rise` entries. Rise and fall differ by 11% at that point, so a swapped edge or a factor of two fails the test.
+
+`signoff` compares pin capacitance only within a factor of 1.35, so `tests/cases/inv_x1_capacitance.sp` drives INV_X1 with the committed edge at 2.51 ns and 1 fF, where both capacitance ranges have their greatest, and integrates the input charge up to the 50% point with 1 ps steps. Each edge's figure must lie within 1% of the greatest of its typical range, and rise and fall differ by 4% there. The same deck at 18.6 ps gave 2.0% (rise) and 1.1% (fall) more than the characteriser's least figures, because the characteriser's window there is about 13 ps long and holds only a few of its steps (a run outside CI on 2026-12-20). That point is one of 80 in the mean.
 
 `signoff` does not simulate a tie's leakage, so `tests/cases/tiehi_operating.sp` measures TIEHI apart from the characteriser, with a DC sweep of a load current in place of operating points. Its leakage must lie within 2% of the typical `cell_leakage_power`, and its output droop at 10 uA within 2% of the figure in `doc/compare.md`.
 

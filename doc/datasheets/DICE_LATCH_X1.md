@@ -3,14 +3,14 @@
 
 DICE_LATCH_X1 is a transparent-high D latch that holds its bit in a DICE storage core of four interlocked nodes (x0 to x3). Q follows D while GATE is high and holds while GATE is low. Each storage node is written by a clocked inverter of its own, from D for x1 and x3 and from an inverter of D of its own for x0 and x2.
 
-Spec figures from `signoff run signoff/elm_shield.toml`, spec table written 2026-12-20 13:15 UTC, commit 166891a with uncommitted changes. Liberty figures from `lib/elm_shield_typ_1p20V_25C.lib` (built by `make views`).
+Spec figures from `signoff run signoff/elm_shield.toml`, spec table written 2026-12-20 15:05 UTC, commit 7355700 with uncommitted changes. Liberty figures from `lib/elm_shield_typ_1p20V_25C.lib` (built by `make views`).
 
 ## Pins (typical Liberty)
 
 | Pin | Direction | Capacitance (fF) | Function |
 |---|---|---|---|
-| D | input | 13.92 | data |
-| GATE | input | 14.65 | enable, active high |
+| D | input | 15.08 | data |
+| GATE | input | 14.37 | enable, active high |
 | Q | output | n/a | output, up to 300 fF |
 
 The cell is 17.76 um by 3.36 um in its LEF (37 sites) and 59.6736 um2 in the Liberty.
@@ -21,17 +21,17 @@ Delays are read at an input slew of 96.6 ps and a load of 23.4 fF.
 
 | Arc | Rise (ps) | Fall (ps) |
 |---|---|---|
-| D to Q, GATE high | 294 | 338 |
-| GATE rising to Q | 271 | 291 |
+| D to Q, GATE high | 309 | 350 |
+| GATE rising to Q | 289 | 304 |
 
 Setup and hold are read at the first point of their tables, a D slew of 18.6 ps and a GATE slew of 18.6 ps.
 
 | Constraint to GATE falling | D rise (ps) | D fall (ps) |
 |---|---|---|
-| Setup | 164 | 183 |
-| Hold | -131 | -166 |
+| Setup | 167 | 187 |
+| Hold | -133 | -169 |
 
-A GATE high pulse must last 142 ps at a GATE slew of 18.6 ps. Leakage (`cell_leakage_power`) is 303 pW.
+A GATE high pulse must last 148 ps at a GATE slew of 18.6 ps. Leakage (`cell_leakage_power`) is 303 pW.
 
 ## Critical charge (latch_strike bench)
 
