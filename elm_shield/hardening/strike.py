@@ -250,6 +250,15 @@ def judge_lines(cell, ports, names, instant=JUDGED):
     return [f"meas tran {names[node]} find v({net(node, ports)}) at={instant:.6e}" for node in cell.judged]
 
 
+def worst_lines(cell, names, expected):
+    """Control lines that leave in worst the greatest distance of a judged node from its expected level."""
+    first, *rest = cell.judged
+    lines = [f"let worst = abs({names[first]} - {expected[first]:g})"]
+    for node in rest:
+        lines += [f"let gap = abs({names[node]} - {expected[node]:g})", "if gap gt worst", "let worst = gap", "end"]
+    return lines
+
+
 def text(cell, corner_name, vdd, header, netlist, batch):
     """One ngspice process for a batch of plain runs and bisections."""
     ports = subcircuit_ports(netlist, cell.name)
@@ -331,10 +340,7 @@ def text(cell, corner_name, vdd, header, netlist, batch):
             else:
                 lines.append(f"alterparam q{index} = 0")
         lines += ["reset"] + transient + ["let upset = 1", f"if last ge {JUDGED:.6e}"] + judge_lines(cell, ports, names)
-        first, *rest = cell.judged
-        lines.append(f"let worst = abs({names[first]} - {expected[first]:g})")
-        for node in rest:
-            lines += [f"let gap = abs({names[node]} - {expected[node]:g})", "if gap gt worst", "let worst = gap", "end"]
+        lines += worst_lines(cell, names, expected)
         lines += [f"if worst lt {UPSET * vdd:g}", "let upset = 0", "end", "else", "let aborts = aborts + 1", "end",
                   "destroy all", "if upset gt 0.5", "let hi = q", "else", "let lo = q", "end",
                   "let step = step + 1", "let runs = runs + 1", "end",
@@ -354,10 +360,7 @@ def text(cell, corner_name, vdd, header, netlist, batch):
                   f"let stop = judge + {STOP - JUDGED:.6e}", f"tran 1p $&stop 0 {MAX_STEP:.0e}",
                   "let last = time[length(time) - 1]", "let upset = 1", "if last ge judge"]
         lines += [f"meas tran {names[node]} find v({net(node, ports)}) at=$&judge" for node in cell.judged]
-        head, *rest = cell.judged
-        lines.append(f"let worst = abs({names[head]} - {expected[head]:g})")
-        for node in rest:
-            lines += [f"let gap = abs({names[node]} - {expected[node]:g})", "if gap gt worst", "let worst = gap", "end"]
+        lines += worst_lines(cell, names, expected)
         lines += [f"if worst lt {UPSET * vdd:g}", "let upset = 0", "end", "else", "let aborts = aborts + 1", "end",
                   "destroy all", "if upset gt 0.5", "let lo = delay", "else", "let hi = delay", "end",
                   "let step = step + 1", "let runs = runs + 1", "end",
