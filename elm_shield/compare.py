@@ -154,30 +154,34 @@ def tie_report(ties):
 def latch_report(latches):
     lines = []
     for ours, kit, kit_cell, points in latches:
-        lines += [f"## {ours.cell.name} and {kit.cell.name}", "",
-                  "| arc | input slew (ps) | load (fF) | edge | " + f"{ours.cell.name} delay (ps) | {kit.cell.name} delay (ps) | kit Liberty delay (ps) |",
-                  "|---|---|---|---|---|---|---|"]
+        lines += [f"## {ours.cell.name} and {kit.cell.name}", "", f"Ratio is our bench on {kit.cell.name} over the kit's Liberty.", "",
+                  "| arc | input slew (ps) | load (fF) | edge | " + f"{ours.cell.name} delay (ps) | {kit.cell.name} delay (ps) | kit Liberty delay (ps) | ratio |",
+                  "|---|---|---|---|---|---|---|---|"]
         for arc in ours.cell.arcs:
             for slew, load in points:
                 for edge in ("rise", "fall"):
+                    bench, published = at(kit.results['arcs'][arc], 'delay', edge, slew, load), kit_table(kit_cell, arc, 'delay', edge, slew, load)
                     lines.append(f"| {arc.related} to {arc.pin} | {slew * 1000:g} | {load * 1000:g} | {arc.pin} {edge} | "
-                                 f"{ps(at(ours.results['arcs'][arc], 'delay', edge, slew, load))} | "
-                                 f"{ps(at(kit.results['arcs'][arc], 'delay', edge, slew, load))} | "
-                                 f"{ps(kit_table(kit_cell, arc, 'delay', edge, slew, load))} |")
+                                 f"{ps(at(ours.results['arcs'][arc], 'delay', edge, slew, load))} | {ps(bench)} | {ps(published)} | "
+                                 f"{bench / published:.3f} |")
         data, enable = CONSTRAINT_POINT
         lines += ["", f"Setup and hold are those of D to the falling GATE, with {data * 1000:g} ps edges on both, found by the "
-                  "characteriser's bisection on both cells. A rise constraint is that of a rising D.", "",
-                  f"| figure | {ours.cell.name} | {kit.cell.name} | kit Liberty |", "|---|---|---|---|"]
+                  "characteriser's bisection on both cells. A rise constraint is that of a rising D. The kit latch's input "
+                  "capacitance is not characterised by our bench, because it is a mean over the whole table.", "",
+                  f"| figure | {ours.cell.name} | {kit.cell.name} | kit Liberty | ratio |", "|---|---|---|---|---|"]
         for kind, label in (("setup_falling", "setup"), ("hold_falling", "hold")):
             for edge in ("rise", "fall"):
-                lines.append(f"| {label}, D {edge} (ps) | {ps(ours.results['constraints'][(kind, edge)])} | "
-                             f"{ps(kit.results['constraints'][(kind, edge)])} | {ps(liberty_constraint(kit_cell, kind, edge))} |")
+                bench, published = kit.results['constraints'][(kind, edge)], liberty_constraint(kit_cell, kind, edge)
+                lines.append(f"| {label}, D {edge} (ps) | {ps(ours.results['constraints'][(kind, edge)])} | {ps(bench)} | {ps(published)} | "
+                             f"{bench / published:.3f} |")
         for pin in ours.cell.inputs:
             lines.append(f"| input capacitance of {pin} (fF) | {ours.capacitance[pin] * 1e15:.2f} | not run | "
-                         f"{kit_capacitance(kit_cell, pin) * 1e15:.2f} |")
+                         f"{kit_capacitance(kit_cell, pin) * 1e15:.2f} | |")
         mean = [sum(watts for _, watts in side.results["leakage"]) / len(side.results["leakage"]) for side in (ours, kit)]
-        lines.append(f"| leakage, mean of the six states (pW) | {mean[0] * 1e12:.1f} | {mean[1] * 1e12:.1f} | {kit_leakage(kit_cell) * 1e12:.1f} |")
-        lines.append(f"| area (um2) | {ours.area:.4f} | {kit.area:.4f} | |")
+        published = kit_leakage(kit_cell)
+        lines.append(f"| leakage, mean of the six states (pW) | {mean[0] * 1e12:.1f} | {mean[1] * 1e12:.1f} | {published * 1e12:.1f} | "
+                     f"{mean[1] / published:.3f} |")
+        lines.append(f"| area (um2) | {ours.area:.4f} | {kit.area:.4f} | | |")
         lines.append("")
     return lines
 

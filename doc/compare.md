@@ -56,26 +56,28 @@ Each tie is measured at its operating point, first with nothing on its output an
 
 ## DICE_LATCH_X1 and sg13g2_dlhq_1
 
-| arc | input slew (ps) | load (fF) | edge | DICE_LATCH_X1 delay (ps) | sg13g2_dlhq_1 delay (ps) | kit Liberty delay (ps) |
-|---|---|---|---|---|---|---|
-| D to Q | 96.6 | 23.4 | Q rise | 309.1 | 278.6 | 276.8 |
-| D to Q | 96.6 | 23.4 | Q fall | 350.4 | 243.8 | 246.2 |
-| D to Q | 329.4 | 64.8 | Q rise | 536.4 | 446.2 | 444.3 |
-| D to Q | 329.4 | 64.8 | Q fall | 532.0 | 384.5 | 387.8 |
-| GATE to Q | 96.6 | 23.4 | Q rise | 288.6 | 263.9 | 250.9 |
-| GATE to Q | 96.6 | 23.4 | Q fall | 304.4 | 267.3 | 251.6 |
-| GATE to Q | 329.4 | 64.8 | Q rise | 515.6 | 438.5 | 420.2 |
-| GATE to Q | 329.4 | 64.8 | Q fall | 498.7 | 417.5 | 395.6 |
+Ratio is our bench on sg13g2_dlhq_1 over the kit's Liberty.
 
-Setup and hold are those of D to the falling GATE, with 18.6 ps edges on both, found by the characteriser's bisection on both cells. A rise constraint is that of a rising D.
+| arc | input slew (ps) | load (fF) | edge | DICE_LATCH_X1 delay (ps) | sg13g2_dlhq_1 delay (ps) | kit Liberty delay (ps) | ratio |
+|---|---|---|---|---|---|---|---|
+| D to Q | 96.6 | 23.4 | Q rise | 309.1 | 278.6 | 276.8 | 1.006 |
+| D to Q | 96.6 | 23.4 | Q fall | 350.4 | 243.8 | 246.2 | 0.990 |
+| D to Q | 329.4 | 64.8 | Q rise | 536.4 | 446.2 | 444.3 | 1.004 |
+| D to Q | 329.4 | 64.8 | Q fall | 532.0 | 384.5 | 387.8 | 0.991 |
+| GATE to Q | 96.6 | 23.4 | Q rise | 288.6 | 263.9 | 250.9 | 1.051 |
+| GATE to Q | 96.6 | 23.4 | Q fall | 304.4 | 267.3 | 251.6 | 1.063 |
+| GATE to Q | 329.4 | 64.8 | Q rise | 515.6 | 438.5 | 420.2 | 1.044 |
+| GATE to Q | 329.4 | 64.8 | Q fall | 498.7 | 417.5 | 395.6 | 1.055 |
 
-| figure | DICE_LATCH_X1 | sg13g2_dlhq_1 | kit Liberty |
-|---|---|---|---|
-| setup, D rise (ps) | 167.2 | 100.5 | 102.7 |
-| setup, D fall (ps) | 186.6 | 37.3 | 46.5 |
-| hold, D rise (ps) | -133.5 | -91.9 | -95.4 |
-| hold, D fall (ps) | -169.4 | -29.4 | -36.7 |
-| input capacitance of D (fF) | 15.08 | not run | 2.28 |
-| input capacitance of GATE (fF) | 14.37 | not run | 2.28 |
-| leakage, mean of the six states (pW) | 303.3 | 317.8 | 368.5 |
-| area (um2) | 59.6736 | 30.8448 | |
+Setup and hold are those of D to the falling GATE, with 18.6 ps edges on both, found by the characteriser's bisection on both cells. A rise constraint is that of a rising D. The kit latch's input capacitance is not characterised by our bench, because it is a mean over the whole table.
+
+| figure | DICE_LATCH_X1 | sg13g2_dlhq_1 | kit Liberty | ratio |
+|---|---|---|---|---|
+| setup, D rise (ps) | 167.2 | 100.5 | 102.7 | 0.978 |
+| setup, D fall (ps) | 186.6 | 37.3 | 46.5 | 0.803 |
+| hold, D rise (ps) | -133.5 | -91.9 | -95.4 | 0.963 |
+| hold, D fall (ps) | -169.4 | -29.4 | -36.7 | 0.802 |
+| input capacitance of D (fF) | 15.08 | not run | 2.28 | |
+| input capacitance of GATE (fF) | 14.37 | not run | 2.28 | |
+| leakage, mean of the six states (pW) | 303.3 | 317.8 | 368.5 | 0.862 |
+| area (um2) | 59.6736 | 30.8448 | | |
