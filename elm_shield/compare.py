@@ -107,8 +107,6 @@ def kit_capacitance(kit_cell, pin):
 def capacitances(library, cell):
     """{pin: F} of a cell's inputs in a Liberty file that our characteriser wrote."""
     found = liberty.cell(library, cell.name)
-    if found is None:
-        raise CompareError(f"{cell.name} is not in the characterised Liberty")
     return {pin: kit_capacitance(found, pin) for pin in cell.inputs}
 
 
