@@ -84,7 +84,7 @@ The figures below are read from the check's reference table (`build/signoff/kit_
 | buf_2 | rise_transition | 1.21% | -4.2% at 329 ps, 23.9 fF | +4.2% at 174 ps, 1 fF |
 | buf_2 | fall_transition | 1.13% | +7.2% at 174 ps, 1 fF | +7.2% at 174 ps, 1 fF |
 
-The worst entries at the kit's points lie at 1 fF, where the output edge is shortest, and the greatest of them are about 1 ps. With the straight ramp that the characteriser drove before, the same check gave a median error of 3.16%, above the 2% bound, and inv_1's tables missed by 5.6 to 7.7% at the median.
+The worst entries of the inverter at the kit's points lie at 1 fF. Its transitions there are 10 to 14 ps long, so those misses are 1 to 2 ps, and its delays at 2.51 ns and 1 fF miss by 7 and 10 ps, where the input edge is more than ten times longer than the output's. With the straight ramp that the characteriser drove before, the same check gave a median error of 3.16%, above the 2% bound, and inv_1's tables missed by 5.6 to 7.7% at the median.
 
 ## Pin capacitance
 
@@ -105,7 +105,7 @@ On the kit's cells, in the Liberty of the `make kit-reference` run above, our fi
 | inv_1 A | 2.861 and 2.867 (-0.2%) | 2.847 and 2.919 | 2.876 and 2.816 | 2.609-3.180 and 2.576-3.266 | 2.667-3.306 and 2.570-3.245 |
 | buf_2 A | 2.707 and 2.619 (+3.3%) | 2.687 and 2.663 | 2.727 and 2.576 | 2.468-2.884 and 2.454-2.829 | 2.490-2.974 and 2.386-2.755 |
 
-Our fall figures lie above our rise figures where the kit's lie below, by 3 to 6% of the figure, and no window that the study tried turns that round while keeping the ranges. Before this change `capacitance` was the greater of the rise and fall charge over the whole swing at the lightest point, 3.09 fF on `sg13g2_inv_1` against the kit's 2.87 fF and 3.03 fF on `sg13g2_buf_2` against 2.62 fF.
+The kit's rise figure is the greater of its two and ours the smaller, so our split between rise and fall differs from the kit's by about 5% of the figure on both pins (3.9 to 5.2% on the six pins of the study), and no window that the study tried brings it within 2% while keeping the ranges. Before this change `capacitance` was the greater of the rise and fall charge over the whole swing at the lightest point, 3.09 fF on `sg13g2_inv_1` against the kit's 2.87 fF and 3.03 fF on `sg13g2_buf_2` against 2.62 fF.
 
 ## Run counts and times
 
