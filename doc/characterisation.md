@@ -24,7 +24,7 @@ A pool of workers runs the processes, each worker in its own folder under `build
 
 The thresholds are read from the kit's Liberty file of the same corner: delay from 50% of the input to 50% of the output, transition from 20% to 80%, with no slew derating. The input edge is the one that `[models] waveform` states, scaled so that its 20% and 80% points lie one table slew apart, and a falling edge is the same shape mirrored. `signoff`'s arcs check drives the same edge.
 
-The edge is shaped like a kit inverter's output, because the kit's Liberty was made with a kit gate driving each input (its release notes name a buf_1 active driver), and a straight ramp of the same 20-80% slew makes every cell look faster. `make edge` (outside CI) drives the extracted `sg13g2_inv_1` into 100 fF at the typical corner with a straight ramp of 18.6 ps, cuts each output edge where it leaves 0.1% and reaches 99.9% of the swing, and writes its points in units of the edge's own 20-80% time to `signoff/kit_edge.toml`, which `signoff/elm_shield.toml` and `signoff/kit_reference.toml` both include. The two output edges of the kit inverter differ by at most 0.034 of the swing at equal time, and `signoff` takes one shape for both input edges, so the kit's tables of `sg13g2_inv_1` and `sg13g2_buf_2` were characterised with each and judged by `signoff`'s reference check (`signoff run signoff/kit_reference.toml`, on this machine on 2026-12-20):
+The edge is shaped like a kit inverter's output, because the kit's Liberty was made with a kit gate driving each input (its release notes name a buf_1 active driver), and a straight ramp of the same 20-80% slew makes every cell look faster. `make edge` (outside CI) drives the extracted `sg13g2_inv_1` into 100 fF at the typical corner with a straight ramp whose 20-80% time is 18.6 ps, cuts each output edge where it leaves 0.1% and reaches 99.9% of the swing, and writes its points in units of the edge's own 20-80% time to `signoff/kit_edge.toml`, which `signoff/elm_shield.toml` and `signoff/kit_reference.toml` both include. The two output edges of the kit inverter differ by at most 0.034 of the swing at equal time, and `signoff` takes one shape for both input edges, so the kit's tables of `sg13g2_inv_1` and `sg13g2_buf_2` were characterised with each and judged by `signoff`'s reference check (`signoff run signoff/kit_reference.toml`, on this machine on 2026-12-20):
 
 | input edge | median error of all 544 entries | inv_1 cell_rise | inv_1 cell_fall | inv_1 rise_transition | inv_1 fall_transition | buf_2, greatest of its four tables |
 |---|---|---|---|---|---|---|
@@ -123,7 +123,7 @@ Each run wrote Liberty equal to the committed files. At the fast corner one setu
 
 `tests/test_characterise.py` holds the characteriser's own tests. One delay is also simulated apart from the characteriser: `tests/cases/inv_x1_delay.sp` drives INV_X1 with the committed edge, written as a behavioural source from the points in `signoff/kit_edge.toml`, at 174 ps and 39 fF, and its fall and rise delays must lie within 3% of the typical `cell_fall` and `cell_rise` entries. Rise and fall differ by 11% at that point, so a swapped edge or a factor of two fails the test.
 
-`signoff` compares pin capacitance only within a factor of 1.35, so `tests/cases/inv_x1_capacitance.sp` drives INV_X1 with the committed edge at 2.51 ns and 1 fF, where both capacitance ranges have their greatest, and integrates the input charge up to the 50% point with 1 ps steps. Each edge's figure must lie within 1% of the greatest of its typical range, and rise and fall differ by 4% there. The same deck at 18.6 ps gave 2.0% (rise) and 1.1% (fall) more than the characteriser's least figures, because the characteriser's window there is about 13 ps long and holds only a few of its steps (a run outside CI on 2026-12-20). That point is one of 80 in the mean.
+`signoff` compares pin capacitance only within a factor of 1.35, so `tests/cases/inv_x1_capacitance.sp` drives INV_X1 with the committed edge at 2.51 ns and 1 fF, where both capacitance ranges have their greatest, and integrates the input charge up to the 50% point with a largest step of 10 ps, about 170 steps across the window. Each edge's figure must lie within 1% of the greatest of its typical range, and rise and fall differ by 4% there. The same deck set to 18.6 ps, with a largest step of 1 ps, gave 2.0% (rise) and 1.1% (fall) more than the characteriser's least figures, because the characteriser's window there is about 13 ps long and holds only a few of its steps (a run outside CI on 2026-12-20). That point is one of 80 in the mean.
 
 `signoff` does not simulate a tie's leakage, so `tests/cases/tiehi_operating.sp` measures TIEHI apart from the characteriser, with a DC sweep of a load current in place of operating points. Its leakage must lie within 2% of the typical `cell_leakage_power`, and its output droop at 10 uA within 2% of the figure in `doc/compare.md`.
 
