@@ -110,10 +110,11 @@ class Strip:
     """Devices of the given widths in one diffusion from `left`, gates on the contacted pitch.
 
     NMOS sit on the lowest NMOS Activ edge and PMOS hang from the highest PMOS
-    edge. Each contact column gets up to `contacts` contacts from the rail side.
+    edge. Each contact column gets up to `contacts` contacts from the rail side,
+    except the columns in `bare`, inner nodes of a series stack.
     """
 
-    def __init__(self, cell, kind, left, widths, contacts=1):
+    def __init__(self, cell, kind, left, widths, contacts=1, bare=()):
         if kind not in ("n", "p"):
             raise ValueError(f"{cell.name}: strip kind {kind!r} is neither n nor p")
         if not widths or min(widths) < LEAST_WIDTH:
@@ -138,6 +139,9 @@ class Strip:
         # CONTACTS
         self.contacts = []
         for index, column in enumerate(self.columns):
+            if index in bare:
+                self.contacts.append([])
+                continue
             beside = widths[max(index - 1, 0):index + 1]
             y0, y1 = self.span(min(beside))
             inner = (y0 + template.CONT_ACTIV_ENCLOSURE, y1 - template.CONT_ACTIV_ENCLOSURE)

@@ -1,15 +1,15 @@
 import argparse
 import heapq
+import importlib
 import itertools
 import random
 import sys
 
-from elm_shield.cells import dice_latch_x1 as latch
+from elm_shield.cells import dice
 
 # NEGOTIATION
-# Every round routes the nets in a new order, shuffled from a fixed seed.
-# Another seed or growth gives another table, or none within ROUNDS.
-SEED = 15
+# Every round routes the nets in a new order, shuffled from the plan's fixed
+# seed. Another seed or growth gives another table, or none within ROUNDS.
 GROWTH = 1.1               # present-sharing factor, per round
 FIRST_FACTOR = 0.5
 LAST_FACTOR = 200.0
@@ -22,9 +22,9 @@ METAL2_ACROSS = 2.2
 METAL2_UP = 1.0
 VIA_STEP = 2.5
 
-CONTACT_ROWS = ("N", "P")
-SUPPLIES = ("VSS", "VDD")
-OUTPUT = "Q"
+CONTACT_ROWS = dice.CONTACT_ROWS
+SUPPLIES = dice.SUPPLIES
+BLOCKED = ""               # owner of a grid point that no net may use on Metal1
 
 
 class RoutingError(Exception):
@@ -32,7 +32,7 @@ class RoutingError(Exception):
 
 
 # FIXED METAL1
-def fixed_metal1(strips, gate_contacts, pins, rows):
+def fixed_metal1(plan):
     """Net of every grid point whose Metal1 is drawn before routing."""
     owner = {}
 
@@ -41,30 +41,50 @@ def fixed_metal1(strips, gate_contacts, pins, rows):
             raise RoutingError(f"{what} of {net} at {point[0]} {point[1]} lands on {owner[point]}")
         owner[point] = net
 
-    for kind, first, widths, nets, gates in strips:
+    held = set()
+    for strip in plan.strips:
+        kind, first, widths, nets, gates, bare = dice.strip_parts(strip)
         row = "N" if kind == "n" else "P"
         for index, net in enumerate(nets):
-            if (first + index, row) in owner:
+            if (first + index, row) in held:
                 raise RoutingError(f"two strips hold column {first + index} on row {row}")
+            held.add((first + index, row))
+            if index in bare:
+                continue
             owner[(first + index, row)] = net
 
             # The output strip's two contacts reach the lane beside the contact row.
-            if nets[0] == OUTPUT:
+            if nets[0] == plan.output:
                 owner[(first + index, "A" if kind == "n" else "F")] = net
-    for column, row, net, gate, part in gate_contacts:
-        claim((column, row), net, "gate contact")
-    for net, point in pins.items():
+    for contact in plan.contacts():
+        claim((contact.column, contact.lane), contact.net, "gate contact")
+    for net, point in plan.pins.items():
         claim(point, net, "pin")
-    for row in rows:
-        claim((0, row), OUTPUT, "output strap")
+    for column, net in plan.jumpers:
+        for lane in ("A", "F"):
+            claim((column, lane), net, "jumper")
+    for row in plan.rows:
+        claim((0, row), plan.output, "output strap")
+
+    # A contact on its gate leaves the column on its other side too close to
+    # its Metal1 for any other net's.
+    for contact in plan.contacts():
+        if not contact.on_gate:
+            continue
+        if abs(contact.gate - contact.column) != 0.5:
+            raise RoutingError(f"gate contact of {contact.net} at {contact.column} {contact.lane} is not beside its gate {contact.gate}")
+        other = (round(2 * contact.gate - contact.column), contact.lane)
+        if owner.get(other, BLOCKED) not in (BLOCKED, contact.net):
+            raise RoutingError(f"gate contact of {contact.net} at {contact.column} {contact.lane} is too close to {owner[other]} at {other[0]} {other[1]}")
+        owner.setdefault(other, BLOCKED)
     return owner
 
 
-def terminals(owner, bridges):
-    """Groups of points to join for each signal net, a bridge's two drains as one group."""
+def terminals(owner, bridges, output, jumpers=()):
+    """Groups of points to join for each signal net, a bridge's two drains or a jumper's two ends as one group."""
     nets = {}
     for point, net in owner.items():
-        if net not in SUPPLIES and net != OUTPUT:
+        if net not in SUPPLIES and net != output and net != BLOCKED:
             nets.setdefault(net, []).append([(*point, 1)])
     for first, last, row in bridges:
         net = owner.get((first, row))
@@ -72,6 +92,10 @@ def terminals(owner, bridges):
             raise RoutingError(f"bridge {first}-{last} on row {row} does not join two drains of one net")
         groups = [group for group in nets[net] if group[0][:2] not in ((first, row), (last, row))]
         nets[net] = groups + [[(first, row, 1), (last, row, 1)]]
+    for column, net in jumpers:
+        ends = ((column, "A"), (column, "F"))
+        groups = [group for group in nets[net] if group[0][:2] not in ends]
+        nets[net] = groups + [[(*end, 1) for end in ends]]
     return nets
 
 
@@ -79,30 +103,52 @@ def terminals(owner, bridges):
 class Router:
     """Negotiated-congestion A* over Metal1 (layer 1) and Metal2 (layer 2) on the lane grid."""
 
-    def __init__(self, owner, nets, gate_contacts, pins, rows, columns):
+    def __init__(self, plan, owner, nets):
+        self.plan = plan
         self.owner = owner
         self.nets = nets
-        self.rows = list(rows)
+        self.rows = list(plan.rows)
         self.lanes = self.rows[1:-1]
         self.index = {row: index for index, row in enumerate(self.rows)}
-        self.columns = columns
-        self.contacts = {(column, row) for column, row, net, gate, part in gate_contacts}
+        self.columns = plan.columns
+        self.contacts = {(contact.column, contact.lane) for contact in plan.contacts()}
         self.history = {}
         self.usage = {}
         self.paths = {}
 
-        # Metal2 keeps off the output strap, and off each pin's lane and the lanes beside it.
+        # Metal2 keeps off the output strap, and off each pin's landing: its
+        # column on the landing's lane and the lanes beside it, or its track for
+        # a pitch above and below the landing.
         self.no_metal2 = {(0, row) for row in self.rows}
-        for column, row in pins.values():
-            index = self.index[row]
-            self.no_metal2 |= {(column, near) for near in self.rows[max(index - 1, 0):index + 2]}
+        self.windows = []
+        if plan.pin_clearance == "lanes":
+            for column, row in plan.pins.values():
+                index = self.index[row]
+                self.no_metal2 |= {(column, near) for near in self.rows[max(index - 1, 0):index + 2]}
+        elif plan.pin_clearance == "track":
+            self.windows = list(plan.pin_windows().values())
+        else:
+            raise RoutingError(f"pin clearance {plan.pin_clearance!r} is neither lanes nor track")
+
+    def metal2_box(self, start, end):
+        """The Metal2 that the drawing puts on a grid point or a run between two."""
+        x0, x1 = sorted((self.plan.column_x(start[0]), self.plan.column_x(end[0])))
+        y0, y1 = sorted((self.plan.row_y(start[1]), self.plan.row_y(end[1])))
+        if x0 == x1:
+            return (x0 - dice.VIA_PAD_LONG / 2, y0 - dice.METAL2_WIDTH / 2, x1 + dice.VIA_PAD_LONG / 2, y1 + dice.METAL2_WIDTH / 2)
+        return (x0 - dice.METAL2_WIDTH / 2, y0 - dice.METAL2_WIDTH / 2, x1 + dice.METAL2_WIDTH / 2, y1 + dice.METAL2_WIDTH / 2)
+
+    def in_window(self, start, end):
+        box = self.metal2_box(start, end)
+        return any(box[0] < w[2] - 1e-9 and w[0] < box[2] - 1e-9 and box[1] < w[3] - 1e-9 and w[1] < box[3] - 1e-9
+                   for w in self.windows)
 
     def allowed(self, net, node):
         column, row, layer = node
         if not 0 <= column < self.columns:
             return False
         if layer == 2:
-            return (column, row) not in self.no_metal2
+            return (column, row) not in self.no_metal2 and not self.in_window((column, row), (column, row))
         owner = self.owner.get((column, row))
         if owner is not None and owner != net:
             return False
@@ -116,7 +162,7 @@ class Router:
 
         # Lane A lies 0.39 um above the drain row, too close for Metal2 of
         # two nets, so a via there stands only over the net's own drain.
-        return row != "A" or self.owner.get((column, "N")) == net
+        return row != "A" or not self.plan.drain_row_close() or self.owner.get((column, "N")) == net
 
     def neighbours(self, net, node):
         column, row, layer = node
@@ -135,10 +181,11 @@ class Router:
                         continue
                 out.append(((column, other, 1), METAL1_UP))
         else:
-            out += [((column - 1, row, 2), METAL2_ACROSS), ((column + 1, row, 2), METAL2_ACROSS)]
+            steps = [((column - 1, row, 2), METAL2_ACROSS), ((column + 1, row, 2), METAL2_ACROSS)]
             for step in (-1, 1):
                 if 0 <= index + step < len(self.rows):
-                    out.append(((column, self.rows[index + step], 2), METAL2_UP))
+                    steps.append(((column, self.rows[index + step], 2), METAL2_UP))
+            out += [(step, cost) for step, cost in steps if not self.in_window((column, row), step[:2])]
         if self.via_allowed(net, column, row):
             out.append(((column, row, 3 - layer), VIA_STEP))
         return out
@@ -149,7 +196,7 @@ class Router:
 
         # Metal2 on rows N and A of one column counts as shared between two nets.
         column, row, layer = node
-        if layer == 2 and row in ("N", "A"):
+        if layer == 2 and row in ("N", "A") and self.plan.drain_row_close():
             users = users | (self.usage.get((column, "A" if row == "N" else "N", 2), set()) - {net})
         return base * (1.0 + factor * len(users))
 
@@ -214,7 +261,7 @@ class Router:
             if len(users) > 1:
                 nodes.add(node)
             column, row, layer = node
-            if layer == 2 and row == "N":
+            if layer == 2 and row == "N" and self.plan.drain_row_close():
                 above = self.usage.get((column, "A", 2), set())
                 if users and above and above != users:
                     nodes.add(node)
@@ -224,7 +271,7 @@ class Router:
         if rounds < 1:
             raise RoutingError(f"{rounds} rounds allowed, at least one is needed")
         order = sorted(self.nets, key=lambda net: -len(self.nets[net]))
-        shuffle = random.Random(SEED)
+        shuffle = random.Random(self.plan.seed)
         factor = FIRST_FACTOR
         for count in range(rounds):
             order = list(order)
@@ -285,13 +332,12 @@ def words(edges, rows):
     return " ".join(out)
 
 
-def route(strips=latch.STRIPS, gate_contacts=latch.GATE_CONTACTS, pins=latch.PINS, bridges=latch.BRIDGES,
-          rows=tuple(latch.ROWS), columns=latch.COLUMNS, rounds=ROUNDS):
+def route(plan, rounds=ROUNDS):
     """Route words of every signal net, and the number of rounds it took."""
-    owner = fixed_metal1(strips, gate_contacts, pins, rows)
-    router = Router(owner, terminals(owner, bridges), gate_contacts, pins, rows, columns)
+    owner = fixed_metal1(plan)
+    router = Router(plan, owner, terminals(owner, plan.bridges, plan.output, plan.jumpers))
     count = router.run(rounds)
-    return {net: words(router.paths[net][1], list(rows)) for net in sorted(router.paths)}, count
+    return {net: words(router.paths[net][1], list(plan.rows)) for net in sorted(router.paths)}, count
 
 
 def table(routes):
@@ -300,16 +346,22 @@ def table(routes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Route DICE_LATCH_X1 and print its ROUTES table.")
+    parser = argparse.ArgumentParser(description="Route a DICE cell and print its ROUTES table.")
     parser.add_argument("--rounds", type=int, default=ROUNDS, help="most negotiation rounds")
+    parser.add_argument("cell", help="library name of the cell, for example DICE_LATCH_X1")
     args = parser.parse_args(argv)
     try:
-        routes, count = route(rounds=args.rounds)
+        module = importlib.import_module(f"elm_shield.cells.{args.cell.lower()}")
+    except ModuleNotFoundError:
+        print(f"dice_routes: no cell source for {args.cell}", file=sys.stderr)
+        return 1
+    try:
+        routes, count = route(module.PLAN, rounds=args.rounds)
     except RoutingError as error:
-        print(f"latch_routes: {error}", file=sys.stderr)
+        print(f"dice_routes: {error}", file=sys.stderr)
         return 1
     print(table(routes), end="")
-    print(f"latch_routes: converged in {count} rounds", file=sys.stderr)
+    print(f"dice_routes: converged in {count} rounds", file=sys.stderr)
     return 0
 
 
