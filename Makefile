@@ -71,9 +71,10 @@ kpex: $(KPEX)
 spacing: $(GDS) benches/cells/strike_charges.toml
 	$(PYTHON) -m elm_shield.hardening.spacing $(STORAGE_CELLS)
 
-# Outside CI: the core width sweep, and the commit of the last signoff run's critical charges.
+# Outside CI: the core width sweep of each DICE cell, and the commit of the last signoff run's critical charges.
 core-width: $(KPEX)
-	$(PYTHON) -m elm_shield.hardening.width --workers $(CHAR_WORKERS)
+	$(PYTHON) -m elm_shield.hardening.width --workers $(CHAR_WORKERS) --cell DICE_LATCH_X1
+	$(PYTHON) -m elm_shield.hardening.width --workers $(CHAR_WORKERS) --cell DICE_DFFR_X1
 
 charges:
 	$(PYTHON) -m elm_shield.hardening.charges
