@@ -47,29 +47,59 @@ def constraint_entry(table):
     return rows[nearest(constrained, SPECIFY_SLEW)][nearest(related, SPECIFY_SLEW)]
 
 
+EDGES = {"rising": "posedge", "falling": "negedge"}
+PAIRS = (("setup", "hold", "$setuphold"), ("recovery", "removal", "$recrem"))
+
+
 def checks(cell):
-    """$setuphold and $width lines from an input pin's constraint groups: the greater of the rise and fall entries."""
-    found = {}
+    """$setuphold, $recrem and $width lines from the input pins' constraint groups.
+
+    Setup, hold, recovery and removal take the greater of the rise and fall entries; a pulse width is that of a
+    high pulse for a rise constraint and of a low pulse for a fall constraint.
+    """
+    found, widths = {}, []
     for pin in cell.all("pin"):
         for timing in pin.all("timing"):
-            kind = timing.get("timing_type")
-            if kind not in ("setup_falling", "hold_falling", "min_pulse_width"):
+            kind = timing.get("timing_type", "")
+            related = timing.get("related_pin", "").strip('"')
+            if kind == "min_pulse_width":
+                for edge, level in (("rise", "posedge"), ("fall", "negedge")):
+                    table = timing.first(f"{edge}_constraint")
+                    if table is not None:
+                        widths.append(f"    $width({level} {pin.name}, {constraint_entry(table):.4g});")
                 continue
-            tables = [timing.first(f"{edge}_constraint") for edge in ("rise", "fall")]
+            name, _, edge = kind.rpartition("_")
+            if name not in [first for pair in PAIRS for first in pair[:2]]:
+                continue
+            if edge not in EDGES:
+                raise VerilogError(f"{cell.name}: {kind} of {pin.name} is on no clock edge we translate")
+            tables = [timing.first(f"{way}_constraint") for way in ("rise", "fall")]
             values = [constraint_entry(table) for table in tables if table is not None]
             if not values:
                 raise VerilogError(f"{cell.name}: the {kind} group of {pin.name} has no constraint table")
-            found[kind] = (pin.name, timing.get("related_pin", "").strip('"'), max(values))
+            moving = "posedge" if tables[0] is not None else "negedge"
+            found[(name, pin.name, related, EDGES[edge])] = (max(values), moving)
     lines = []
-    if "setup_falling" in found or "hold_falling" in found:
-        if not ("setup_falling" in found and "hold_falling" in found):
-            raise VerilogError(f"{cell.name}: setup and hold must come together")
-        data, enable, setup = found["setup_falling"]
-        lines.append(f"    $setuphold(negedge {enable}, {data}, {setup:.4g}, {found['hold_falling'][2]:.4g});")
-    if "min_pulse_width" in found:
-        _, enable, width = found["min_pulse_width"]
-        lines.append(f"    $width(posedge {enable}, {width:.4g});")
-    return lines
+    for first, second, task in PAIRS:
+        for pin, related, edge in dict.fromkeys(key[1:] for key in found if key[0] in (first, second)):
+            if (first, pin, related, edge) not in found or (second, pin, related, edge) not in found:
+                raise VerilogError(f"{cell.name}: {first} and {second} must come together ({pin} to {edge} {related})")
+            (one, moving), (two, _) = found[(first, pin, related, edge)], found[(second, pin, related, edge)]
+            if task == "$recrem":
+                # The reference event of $recrem is the release of the asynchronous input, the edge its tables constrain.
+                lines.append(f"    $recrem({moving} {pin}, {edge} {related}, {one:.4g}, {two:.4g});")
+            else:
+                lines.append(f"    {task}({edge} {related}, {pin}, {one:.4g}, {two:.4g});")
+    return lines + widths
+
+
+def asynchronous(expression_text, what, name):
+    """(edge, condition, pin) of a one-pin asynchronous input such as "!RESET_B"."""
+    match = re.fullmatch(r"\s*(!?)\s*(\w+)\s*", expression_text)
+    if not match:
+        raise VerilogError(f"{name}: the {what} {expression_text!r} is not one pin or its inverse")
+    inverted, pin = match.groups()
+    return ("negedge" if inverted else "posedge"), (f"~{pin}" if inverted else pin), pin
 
 
 def module_text(cell, source):
@@ -87,6 +117,24 @@ def module_text(cell, source):
         if not state or not enable or not data:
             raise VerilogError(f"{name}: the latch group lacks its state, enable or data_in")
         lines += [f"  reg {state};", f"  always @({enable} or {data})", f"    if ({expression(enable)}) {state} = {expression(data)};"]
+    flop = cell.first("ff")
+    if flop is not None:
+        state = flop.name.split(",")[0].strip()
+        clock, data = (flop.get(key, "").strip('"') for key in ("clocked_on", "next_state"))
+        if not state or not clock or not data:
+            raise VerilogError(f"{name}: the ff group lacks its state, clocked_on or next_state")
+        if not re.fullmatch(r"\w+", clock):
+            raise VerilogError(f"{name}: clocked_on {clock!r} is not one pin")
+        events, branches = [f"posedge {clock}"], []
+        for key, value in (("clear", "1'b0"), ("preset", "1'b1")):
+            if flop.get(key):
+                edge, condition, pin = asynchronous(flop.get(key).strip('"'), key, name)
+                events.append(f"{edge} {pin}")
+                branches.append((condition, value))
+        lines += [f"  reg {state};", f"  always @({' or '.join(events)})"]
+        for number, (condition, value) in enumerate(branches):
+            lines.append(f"    {'if' if number == 0 else 'else if'} ({condition}) {state} <= {value};")
+        lines.append(f"    {'else ' if branches else ''}{state} <= {expression(data)};")
     for pin in outputs:
         function = pin.get("function")
         if not function:
@@ -96,13 +144,25 @@ def module_text(cell, source):
     paths = []
     for pin in outputs:
         for timing in pin.all("timing"):
-            related = timing.get("related_pin")
+            related = timing.get("related_pin", "").strip('"')
+            kind = timing.get("timing_type")
             rise = timing.first("cell_rise")
             fall = timing.first("cell_fall")
-            if related is None or rise is None or fall is None:
+            if kind in ("clear", "preset"):
+                # An asynchronous clear only falls and a preset only rises, so both delays are that edge's.
+                table = fall if kind == "clear" else rise
+                if not related or table is None:
+                    raise VerilogError(f"{name}: the {kind} group of {pin.name} lacks related_pin or its delay table")
+                if flop is None or not flop.get(kind):
+                    raise VerilogError(f"{name}: {pin.name} has a {kind} arc, and the cell no ff group with a {kind}")
+                edge, _, _ = asynchronous(flop.get(kind).strip('"'), kind, name)
+                value = entry(table)[0]
+                level = 0 if kind == "clear" else 1
+                paths.append(f"    ({edge} {related} => ({pin.name} : 1'b{level})) = ({value:.4g}, {value:.4g});")
+                continue
+            if not related or rise is None or fall is None:
                 raise VerilogError(f"{name}: a timing group of {pin.name} lacks related_pin, cell_rise or cell_fall")
-            related = related.strip('"')
-            if timing.get("timing_type") == "rising_edge":
+            if kind == "rising_edge":
                 source = f"(posedge {related} => ({pin.name} +: {data}))"
             else:
                 source = f"({related} => {pin.name})"

@@ -91,3 +91,34 @@ def test_latch_without_hold_fails(tmp_path, capsys):
     (tmp_path / "bad.lib").write_text(text)
     assert verilog.main(["--liberty", str(tmp_path / "bad.lib"), "--out", str(tmp_path), "DICE_LATCH_X1"]) == 1
     assert "setup and hold must come together" in capsys.readouterr().err
+
+
+def test_flop_model_and_its_checks(tmp_path):
+    # Setup takes the greater of rise (0.10) and fall (0.16), hold the greater of -0.05 and -0.02; recovery
+    # and removal have a rise table only; each width is its table's first entry, the one nearest 0.1 ns.
+    assert verilog.main(["--liberty", ENTRIES, "--out", str(tmp_path), "DICE_DFFR_X1"]) == 0
+    text = (tmp_path / "DICE_DFFR_X1.v").read_text()
+    assert "  always @(posedge CLK or negedge RESET_B)\n    if (~RESET_B) IQ <= 1'b0;\n    else IQ <= D;" in text
+    assert "    (posedge CLK => (Q +: D)) = (7.11, 8.11);" in text
+    assert "    (negedge RESET_B => (Q : 1'b0)) = (9.11, 9.11);" in text
+    assert "    $setuphold(posedge CLK, D, 0.16, -0.02);" in text
+    assert "    $recrem(posedge RESET_B, posedge CLK, 0.21, -0.11);" in text
+    assert "    $width(posedge CLK, 0.08);\n    $width(negedge CLK, 0.09);\n    $width(negedge RESET_B, 0.12);" in text
+
+
+def test_flop_without_removal_fails(tmp_path, capsys):
+    text = open(ENTRIES).read().replace("timing_type : removal_rising ;", "timing_type : removal_falling ;")
+    (tmp_path / "bad.lib").write_text(text)
+    assert verilog.main(["--liberty", str(tmp_path / "bad.lib"), "--out", str(tmp_path), "DICE_DFFR_X1"]) == 1
+    assert "recovery and removal must come together (RESET_B to posedge CLK)" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, message", [('      clear : "!RESET_B" ;\n', "", "no ff group with a clear"),
+                                               ('clear : "!RESET_B"', 'clear : "!RESET_B & D"', "not one pin or its inverse"),
+                                               ('clocked_on : "CLK"', 'clocked_on : "!CLK"', "is not one pin")])
+def test_flop_with_a_garbled_ff_group_fails(tmp_path, capsys, old, new, message):
+    text = open(ENTRIES).read()
+    assert old in text
+    (tmp_path / "bad.lib").write_text(text.replace(old, new))
+    assert verilog.main(["--liberty", str(tmp_path / "bad.lib"), "--out", str(tmp_path), "DICE_DFFR_X1"]) == 1
+    assert message in capsys.readouterr().err

@@ -4,6 +4,7 @@ import sys
 import time
 
 from elm_shield import liberty
+from elm_shield.cells import CELLS as DRAWN
 from elm_shield.characterise import cells, config, deck, pool
 from elm_shield.characterise.run import CharacteriseError, characterise
 
@@ -18,7 +19,8 @@ def main(argv=None):
     parser.add_argument("--library", default="elm_shield", help="library name, and the start of each file's name")
     parser.add_argument("--workers", type=int, default=int(os.environ.get("CHAR_WORKERS", "2")))
     parser.add_argument("--corner", action="append", default=[])
-    parser.add_argument("names", nargs="*", default=list(cells.CELLS))
+    parser.add_argument("names", nargs="*", default=[name for name in cells.CELLS if name in DRAWN],
+                        help="cells to characterise; default: every drawn cell of the library")
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:

@@ -12,6 +12,33 @@ class Arc:
     state: tuple = ()              # (pin, level) pairs held through every run
     follows: str = ""              # the output's function in that state, where the cell's own is a stored value
 
+    @property
+    def edges(self):
+        """The output edges the arc has: a clear only falls, a preset only rises."""
+        return {"clear": ("fall",), "preset": ("rise",)}.get(self.kind, ("rise", "fall"))
+
+
+@dataclass(frozen=True)
+class Flop:
+    """A rising-edge flip-flop built of two DICE latches.
+
+    Each latch stores a bit as its nodes 0 and 2 at the bit and 1 and 3 at its inverse, and the output
+    follows the slave. The master is open while the clock is low.
+    """
+    data: str
+    clock: str
+    clear: str = ""                # active-low asynchronous clear
+    master: tuple = ()             # storage nodes 0 to 3
+    slave: tuple = ()
+    held: tuple = ()               # (pin, level) of every other input, held through every run
+
+    def levels(self, nodes, bit):
+        return tuple((node, bit if number % 2 == 0 else 1 - bit) for number, node in enumerate(nodes))
+
+    def storage(self, master, slave):
+        """(node, 0 or 1) of every storage node, with the master holding one bit and the slave another."""
+        return self.levels(self.master, master) + self.levels(self.slave, slave)
+
 
 @dataclass(frozen=True)
 class CellModel:
@@ -23,6 +50,7 @@ class CellModel:
     arcs: tuple = ()
     footprint: str = ""
     latch: tuple = ()              # (data, enable) of a latch that is open while enable is high
+    flop: Flop = None
 
     @property
     def outputs(self):
@@ -45,6 +73,12 @@ CELLS = {
                                arcs=(Arc("D", "Q", "positive_unate", state=(("GATE", 1),), follows="D"),
                                      Arc("GATE", "Q", "non_unate", kind="rising_edge")),
                                footprint="dice_latch", latch=("D", "GATE")),
+    "DICE_DFFR_X1": CellModel("DICE_DFFR_X1", "flop", kit="sg13g2_dfrbpq_1", inputs=("CLK", "D", "RESET_B"),
+                              functions=(("Q", "IQ"),),
+                              arcs=(Arc("CLK", "Q", "non_unate", kind="rising_edge"),
+                                    Arc("RESET_B", "Q", "positive_unate", kind="clear")),
+                              footprint="dice_dffr",
+                              flop=Flop("D", "CLK", "RESET_B", ("m0", "m1", "m2", "m3"), ("s0", "s1", "s2", "s3"))),
     "TIEHI": CellModel("TIEHI", "tie", kit="sg13g2_tiehi", functions=(("L_HI", "1"),), footprint="tiehi"),
     "TIELO": CellModel("TIELO", "tie", kit="sg13g2_tielo", functions=(("L_LO", "0"),), footprint="tielo"),
     "TAP": CellModel("TAP", "tap"),

@@ -11,6 +11,7 @@ PUSHOUT = 1.1                          # a capture that takes longer than this s
 HELD = 0.1                             # share of the supply that a held output may move
 SETTLE = 1e-9                          # s, from the last edge that can move the output to its judging
 KINDS = ("setup_falling", "hold_falling", "min_pulse_width")
+FLOP_KINDS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
 
 
 class ConstraintError(ValueError):
@@ -28,6 +29,7 @@ class Point:
     confirmed: bool = False
     aborted: int = 0                   # transients that stopped short, each taken as a failure
     stop: float = None                 # s, the end of this point's transients
+    stops: tuple = ()                  # s, the ends of a flip-flop point's confirming and searching transients
 
 
 @dataclass
@@ -37,14 +39,32 @@ class Table:
     edge: str                          # rise or fall of the constrained pin: data for setup and hold, stored value for width
     corner: object
     points: list = field(default_factory=list)
+    pin: str = ""                      # a flip-flop's constrained pin
 
     @property
     def name(self):
-        return f"{self.cell.name}_{self.kind}_{self.edge}_{self.corner.name}"
+        return f"{self.cell.name}_{self.kind}_{self.pin + '_' if self.pin else ''}{self.edge}_{self.corner.name}"
 
 
-def table(cell, kind, edge, corner, committed=None):
+def flop_tables(cell):
+    """(kind, constrained pin, edge) of every constraint table of a flip-flop; a width's edge is that which starts the pulse."""
+    flop = cell.flop
+    found = [(kind, flop.data, edge) for kind in ("setup_rising", "hold_rising") for edge in ("rise", "fall")]
+    if flop.clear:
+        found += [("recovery_rising", flop.clear, "rise"), ("removal_rising", flop.clear, "rise")]
+    found += [("min_pulse_width", flop.clock, "rise"), ("min_pulse_width", flop.clock, "fall")]
+    if flop.clear:
+        found.append(("min_pulse_width", flop.clear, "fall"))
+    return found
+
+
+def table(cell, kind, edge, corner, committed=None, pin=""):
     """The points of one constraint table; committed maps (data slew, enable slew) to a value in s."""
+    if cell.flop:
+        if (kind, pin, edge) not in flop_tables(cell):
+            raise ConstraintError(f"{cell.name} has no {kind} {edge} constraint on {pin or 'no pin'}")
+        pairs = [(None, slew) for slew in SLEWS] if kind == "min_pulse_width" else [(data, clock) for data in SLEWS for clock in SLEWS]
+        return Table(cell, kind, edge, corner, [Point(data, clock, (committed or {}).get((data, clock))) for data, clock in pairs], pin)
     if kind not in KINDS:
         raise ConstraintError(f"unknown constraint {kind}")
     if kind == "min_pulse_width" and edge != "rise":
@@ -306,6 +326,7 @@ def reduce(constraint, output):
     """
     stopped = 0
     ends = [point.stop for point in constraint.points if point.stop is not None]
+    ends += [stop for point in constraint.points for stop in point.stops]
 
     def tolerated(line):
         nonlocal stopped
@@ -325,10 +346,10 @@ def reduce(constraint, output):
         values = found[f"point{number}"]
         where = f"{constraint.name} at data slew {point.data_slew} ns, enable slew {point.enable_slew} ns"
         if values["high"] < 0.5:
-            raise sweep.MeasureError(f"{where}: the latch fails even at the passing end of the search")
+            raise sweep.MeasureError(f"{where}: the cell fails even at the passing end of the search")
         point.confirmed = values["confirmed"] > 0.5
         if not point.confirmed and values["low"] > 0.5:
-            raise sweep.MeasureError(f"{where}: the latch works even at the failing end of the search")
+            raise sweep.MeasureError(f"{where}: the cell works even at the failing end of the search")
         point.value, point.runs, point.aborted = values["result"], int(values["runs"]), int(values["aborts"])
     counted = sum(point.aborted for point in constraint.points)
     if stopped != counted:

@@ -62,6 +62,10 @@ def pwl_points(start_level, edges):
 
 
 def pwl_text(points):
+    # ngspice takes a PWL whose times go back without a word, and drives another waveform.
+    back = next((later for earlier, later in zip(points, points[1:]) if later[0] < earlier[0]), None)
+    if back is not None:
+        raise DeckError(f"PWL times go back at {back[0]:.6e} s")
     return " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
 
 

@@ -4,7 +4,6 @@ BEND = 0.05                    # share of the value that interpolation may miss 
 FLOOR = 0.002                  # ns; a miss under 2 ps is no bend
 MOST_POINTS = 12               # per axis, after every added point
 KINDS = ("delay", "transition")
-EDGES = ("rise", "fall")
 
 
 def middle(index, k):
@@ -32,7 +31,7 @@ def centre_shares(tables, between, slews, loads):
         for column in range(len(loads) - 1):
             point = between[f"m{row}_{column}"]
             found[row, column] = max(share(getattr(tables, kind)[edge][row:row + 2, column:column + 2].mean() * 1e9,
-                                           point[kind][edge] * 1e9) for kind in KINDS for edge in EDGES)
+                                           point[kind][edge] * 1e9) for kind in KINDS for edge in getattr(tables, kind))
     return found
 
 
@@ -56,7 +55,7 @@ def side_miss(tables, between, name, low, high):
     """The largest miss of straight-line interpolation between two grid points, at the simulated side midpoint."""
     worst = 0.0
     for kind in KINDS:
-        for edge in EDGES:
+        for edge in getattr(tables, kind):
             grid = getattr(tables, kind)[edge] * 1e9
             worst = max(worst, share((grid[low] + grid[high]) / 2, between[name][kind][edge] * 1e9))
     return worst

@@ -2,7 +2,7 @@ import os
 import re
 
 from elm_shield import liberty
-from elm_shield.characterise import cells, config, constraint, deck, grid, pool, sweep, tie, writer
+from elm_shield.characterise import cells, config, constraint, deck, flop, grid, pool, sweep, tie, writer
 
 SWEEPS = 5                     # the starting grid, then at most four refined ones
 
@@ -43,8 +43,11 @@ def kit_arc(kit, cell, arc):
     timing = liberty.timing(liberty.cell(kit, cell.kit), arc.pin, arc.related)
     if timing is None:
         raise CharacteriseError(f"{cell.kit} has no arc from {arc.related} to {arc.pin}")
-    slews, loads, _ = timing.first("cell_rise").table()
-    reference = [(seconds(timing.first(f"cell_{edge}")), seconds(timing.first(f"{edge}_transition"))) for edge in ("rise", "fall")]
+    slews, loads, _ = timing.first(f"cell_{arc.edges[0]}").table()
+    try:
+        reference = [(seconds(timing.first(f"cell_{edge}")), seconds(timing.first(f"{edge}_transition"))) for edge in arc.edges]
+    except AttributeError:
+        raise CharacteriseError(f"{cell.kit}'s arc from {arc.related} to {arc.pin} lacks a {' or '.join(arc.edges)} table") from None
     return slews, loads, reference
 
 
@@ -116,15 +119,25 @@ def tie_figures(ties, corners, extracted, workers_pool, folder):
     return found
 
 
-def committed_constraints(committed, cell, kind, edge):
-    """{(data slew, enable slew): seconds} of a constraint table in the committed Liberty, where its index is ours."""
+def constraint_group(cell_group, pin, kind, edge):
+    """The rise or fall constraint table of a pin's timing group of one kind, or None."""
+    found = cell_group.first("pin", pin)
+    group = next((timing for timing in (found.all("timing") if found else []) if timing.get("timing_type") == kind), None)
+    return group.first(f"{edge}_constraint") if group else None
+
+
+def committed_constraints(committed, cell, kind, edge, pin=None):
+    """{(data slew, enable slew): seconds} of a constraint table in the committed Liberty, where its index is ours.
+
+    pin is a flip-flop's constrained pin; a latch's is its data or, for a width, its enable.
+    """
     found = committed.first("cell", cell.name) if committed else None
     if found is None:
         return {}
-    data, enable = cell.latch
-    pin = found.first("pin", enable if kind == "min_pulse_width" else data)
-    group = next((timing for timing in (pin.all("timing") if pin else []) if timing.get("timing_type") == kind), None)
-    table = group.first(f"{edge}_constraint") if group else None
+    if pin is None:
+        data, enable = cell.latch
+        pin = enable if kind == "min_pulse_width" else data
+    table = constraint_group(found, pin, kind, edge)
     if table is None:
         return {}
     if kind == "min_pulse_width":
@@ -186,6 +199,77 @@ def latch_figures(latches, corners, extracted, workers_pool, folder, committed_l
     return found
 
 
+def kit_constraints(kit, cell, table):
+    """point -> the kit cell's value in s at the point's slews, from its table of the same kind, pin and edge."""
+    found = constraint_group(liberty.cell(kit, cell.kit), table.pin, table.kind, table.edge)
+    if found is None:
+        raise CharacteriseError(f"{cell.kit} has no {table.kind} {table.edge} constraint on {table.pin}")
+
+    def value(point):
+        if table.kind == "min_pulse_width":
+            slews, values = found.numbers("index_1"), found.numbers("values")
+            where = point.enable_slew
+            if where not in slews:
+                raise CharacteriseError(f"{cell.kit}'s {table.kind} table has no slew {where}")
+            return values[slews.index(where)] * 1e-9
+        constrained, related, rows = found.table()
+        if point.data_slew not in constrained or point.enable_slew not in related:
+            raise CharacteriseError(f"{cell.kit}'s {table.kind} table has no point {point.data_slew}, {point.enable_slew}")
+        return rows[constrained.index(point.data_slew)][related.index(point.enable_slew)] * 1e-9
+
+    return value
+
+
+def table_delay(arcs):
+    """(related pin, output edge, slew in s) -> delay in s at the constraint runs' load, from a cell's own tables."""
+    def delay(related, edge, slew):
+        tables = next((tables for arc, tables in arcs.items() if arc.related == related), None)
+        if tables is None or edge not in tables.delay:
+            raise CharacteriseError(f"no {edge} delay table from {related} for a constraint's free-running delay")
+        return sweep.lookup(([value * 1e-9 for value in tables.slews], [value * 1e-12 for value in tables.loads], tables.delay[edge]),
+                            slew, constraint.LOAD * 1e-12)
+
+    return delay
+
+
+def flop_figures(flops, corners, extracted, workers_pool, folder, committed_libraries, waveform, thresholds, kits, jobs):
+    """{(cell, corner): {"constraints": [Table], "leakage": [(state, watts)], "counts": [text]}} of each flip-flop."""
+    texts, keys = [], []
+    for cell in flops:
+        netlist = os.path.join(extracted, f"{cell.name}.spice")
+        ports = deck.subcircuit_ports(netlist, cell.name)
+        for corner in corners:
+            committed = committed_libraries[corner.name]
+            arcs = {job.arc: job.tables for job in jobs if job.cell is cell and job.corner is corner}
+            for kind, pin, edge in constraint.flop_tables(cell):
+                table = constraint.table(cell, kind, edge, corner, committed_constraints(committed, cell, kind, edge, pin), pin)
+                kit = kit_constraints(kits[corner.name], cell, table)
+                texts.append((table.name, flop.text(table, ports, netlist, waveform, thresholds[corner.name], table_delay(arcs), kit)))
+                keys.append((cell, corner, table))
+            texts.append((f"{cell.name}_leakage_{corner.name}", flop.leakage_text(cell, corner, ports, netlist)))
+            keys.append((cell, corner, None))
+    found = {}
+    for (cell, corner, table), output, (name, _) in zip(keys, workers_pool.map(texts), texts):
+        entry = found.setdefault((cell.name, corner.name), {"constraints": [], "leakage": [], "counts": [], "runs": 0, "seconds": 0.0})
+        entry["seconds"] += workers_pool.seconds[name]
+        try:
+            if table is None:
+                entry["leakage"] = flop.leakage_reduce(cell, corner, output)
+                continue
+            constraint.reduce(table, output)
+        except (sweep.MeasureError, constraint.ConstraintError) as error:
+            raise CharacteriseError(f"{name}: {error} (deck and log in {folder})") from None
+        entry["constraints"].append(table)
+        runs = sum(point.runs for point in table.points)
+        entry["runs"] += runs
+        confirmed = sum(point.confirmed for point in table.points)
+        entry["counts"].append(f"{cell.name} {table.kind} {table.pin} {table.edge}: {runs} runs, "
+                               f"{confirmed} of {len(table.points)} committed values confirmed, "
+                               f"{sum(point.aborted for point in table.points)} stopped short and taken as failures, "
+                               f"{workers_pool.seconds[name]:.1f} s")
+    return found
+
+
 def committed_library(path):
     """The committed Liberty of a corner, or None before it exists."""
     return liberty.read(path) if os.path.isfile(path) else None
@@ -197,8 +281,8 @@ def start_index(committed, cell, arc):
     timing = liberty.timing(found, arc.pin, arc.related) if found else None
     if timing is None:
         return None
-    slews, loads, _ = timing.first("cell_rise").table()
-    return slews, loads
+    table = timing.first(f"cell_{arc.edges[0]}")
+    return table.table()[:2] if table else None
 
 
 def characterise(names, corner_names, workers, out, extracted, lef, folder, start, library="elm_shield"):
@@ -215,7 +299,7 @@ def characterise(names, corner_names, workers, out, extracted, lef, folder, star
 
     jobs = []
     for cell in models:
-        if cell.role not in ("logic", "latch"):
+        if cell.role not in ("logic", "latch", "flop"):
             continue
         netlist = os.path.join(extracted, f"{cell.name}.spice")
         ports = deck.subcircuit_ports(netlist, cell.name)
@@ -231,14 +315,26 @@ def characterise(names, corner_names, workers, out, extracted, lef, folder, star
     def run(waiting, label, on_grid, between):
         plans = [sweep.plan(job.cell, job.arc, job.corner, job.slews, job.loads, waveform, thresholds[job.corner.name],
                             job.reference, job.leakage and on_grid, between[job], on_grid) for job in waiting]
-        texts = [(f"{job.name}_{label}", sweep.text(plan, job.ports, job.netlist, thresholds[job.corner.name]))
-                 for job, plan in zip(waiting, plans)]
-        results = []
-        for job, plan, output, (name, _) in zip(waiting, plans, workers_pool.map(texts), texts):
+        # A flip-flop's runs start from set states, one ngspice process for each.
+        texts, keys = [], []
+        for job, plan in zip(waiting, plans):
+            groups = sweep.groups(plan)
+            for number, runs in enumerate(groups):
+                suffix = f"_{number}" if len(groups) > 1 else ""
+                texts.append((f"{job.name}_{label}{suffix}", sweep.text(plan, job.ports, job.netlist, thresholds[job.corner.name], runs)))
+                keys.append((job, plan, runs))
+        found = {}
+        for (job, plan, runs), output, (name, _) in zip(keys, workers_pool.map(texts), texts):
             job.seconds += workers_pool.seconds[name]
-            job.runs += len(plan.runs)
+            job.runs += len(runs)
             try:
-                results.append(sweep.reduce(plan, sweep.parse(output, plan), thresholds[job.corner.name]))
+                found.setdefault(job, {}).update(sweep.parse(output, plan, runs))
+            except sweep.MeasureError as error:
+                raise CharacteriseError(f"{name}: {error} (deck and log in {folder})") from None
+        results = []
+        for job, plan in zip(waiting, plans):
+            try:
+                results.append(sweep.reduce(plan, found[job], thresholds[job.corner.name]))
             except (sweep.MeasureError, deck.DeckError) as error:
                 raise CharacteriseError(f"{job.name}: {error} (deck and log in {folder})") from None
         return results
@@ -247,6 +343,8 @@ def characterise(names, corner_names, workers, out, extracted, lef, folder, star
     ties = tie_figures([cell for cell in models if cell.role == "tie"], corners, extracted, workers_pool, folder)
     latches = latch_figures([cell for cell in models if cell.role == "latch"], corners, extracted, workers_pool, folder,
                             committed_libraries, waveform, thresholds)
+    flops = flop_figures([cell for cell in models if cell.role == "flop"], corners, extracted, workers_pool, folder,
+                         committed_libraries, waveform, thresholds, kits, jobs)
 
     os.makedirs(out, exist_ok=True)
     for corner in corners:
@@ -254,8 +352,8 @@ def characterise(names, corner_names, workers, out, extracted, lef, folder, star
         for cell in models:
             if cell.role == "tie":
                 results = ties[(cell.name, corner.name)]
-            elif cell.role == "latch":
-                results = latches[(cell.name, corner.name)]
+            elif cell.role in ("latch", "flop"):
+                results = (latches if cell.role == "latch" else flops)[(cell.name, corner.name)]
                 results["arcs"] = {job.arc: job.tables for job in jobs if job.cell is cell and job.corner is corner}
             else:
                 results = {job.arc: job.tables for job in jobs if job.cell is cell and job.corner is corner}
@@ -275,3 +373,11 @@ def characterise(names, corner_names, workers, out, extracted, lef, folder, star
             if cell.role == "latch":
                 for line in latches[(cell.name, corner.name)]["counts"]:
                     print(f"{corner.name}: {line}")
+            if cell.role == "flop":
+                entry = flops[(cell.name, corner.name)]
+                for line in entry["counts"]:
+                    print(f"{corner.name}: {line}")
+                delay_runs = sum(job.runs for job in jobs if job.cell is cell and job.corner is corner)
+                delay_seconds = sum(job.seconds for job in jobs if job.cell is cell and job.corner is corner)
+                print(f"{corner.name}: {cell.name}: {delay_runs} delay transients in {delay_seconds:.1f} s and "
+                      f"{entry['runs']} constraint transients, leakage included, in {entry['seconds']:.1f} s of ngspice time")

@@ -58,15 +58,23 @@ def tie_lines(cell, figures):
     return lines
 
 
+FLOP_ORDER = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+
+
 def constraint_lines(cell, pin, constraints):
-    """Timing groups of the setup, hold and pulse-width tables that constrain an input pin."""
+    """Timing groups of the setup, hold, recovery, removal and pulse-width tables that constrain an input pin."""
     lines = []
-    data, enable = cell.latch or (None, None)
-    for kind in ("setup_falling", "hold_falling", "min_pulse_width"):
-        tables = [table for table in constraints if table.kind == kind]
-        if not tables or pin != (enable if kind == "min_pulse_width" else data):
+    if cell.flop:
+        groups = [(kind, [table for table in constraints if table.kind == kind and table.pin == pin],
+                   pin if kind == "min_pulse_width" else cell.flop.clock) for kind in FLOP_ORDER]
+    else:
+        data, enable = cell.latch or (None, None)
+        groups = [(kind, [table for table in constraints if table.kind == kind] if pin == (enable if kind == "min_pulse_width" else data) else [],
+                   enable) for kind in ("setup_falling", "hold_falling", "min_pulse_width")]
+    for kind, tables, related in groups:
+        if not tables:
             continue
-        lines += ["      timing () {", f'        related_pin : "{enable}" ;', f"        timing_type : {kind} ;"]
+        lines += ["      timing () {", f'        related_pin : "{related}" ;', f"        timing_type : {kind} ;"]
         for table in tables:
             if kind == "min_pulse_width":
                 slews = [point.enable_slew for point in table.points]
@@ -84,8 +92,12 @@ def constraint_lines(cell, pin, constraints):
 
 
 def pin_capacitance(results, pin):
-    """(rise, fall) of an input, each (mean, least, greatest) in F, from the arc of greatest mean; (None, None) with no arc."""
+    """(rise, fall) of an input, each (mean, least, greatest) in F, from the arc of greatest mean; (None, None) with no arc.
+
+    An arc's runs may measure other inputs too, on edges of their own.
+    """
     measured = [tables.capacitance for arc, tables in results.items() if arc.related == pin]
+    measured += [tables.pins[pin] for arc, tables in results.items() if arc.related != pin and pin in (tables.pins or {})]
     if not measured:
         return None, None
     return tuple(max((found[edge] for found in measured), key=lambda value: value[0]) for edge in ("rise", "fall"))
@@ -98,14 +110,14 @@ def cell_lines(cell, area, results):
         lines.append(f'    cell_footprint : "{cell.footprint}" ;')
     if cell.role == "tie":
         return lines + tie_lines(cell, results) + ["  }"]
-    if cell.role not in ("logic", "latch"):
+    if cell.role not in ("logic", "latch", "flop"):
         lines += ["    dont_touch : true ;", "    dont_use : true ;"]
         if cell.role == "filler":
             lines.append("    is_filler_cell : true ;")
         return lines + supply_lines("    ") + ["  }"]
 
     constraints = []
-    if cell.role == "latch":
+    if cell.role in ("latch", "flop"):
         leakage, constraints, results = results["leakage"], results["constraints"], results["arcs"]
     else:
         leakage = next(iter(results.values())).leakage
@@ -118,15 +130,24 @@ def cell_lines(cell, area, results):
     if cell.latch:
         data, enable = cell.latch
         lines += ["    latch (IQ, IQN) {", f'      enable : "{enable}" ;', f'      data_in : "{data}" ;', "    }"]
+    if cell.flop:
+        lines += ["    ff (IQ, IQN) {", f'      next_state : "{cell.flop.data}" ;', f'      clocked_on : "{cell.flop.clock}" ;']
+        if cell.flop.clear:
+            lines.append(f'      clear : "!{cell.flop.clear}" ;')
+        lines.append("    }")
 
     for pin in cell.inputs:
         rise, fall = pin_capacitance(results, pin)
         if rise is None:
             raise ValueError(f"{cell.name}: input {pin} has no arc, so no capacitance was measured")
-        slews = next(tables.slews for arc, tables in results.items() if arc.related == pin)
+        # An input with no arc of its own, such as a flip-flop's data, takes the widest slew of the cell's arcs.
+        slews = next((tables.slews for arc, tables in results.items() if arc.related == pin),
+                     max((tables.slews for tables in results.values()), key=lambda index: index[-1]))
         lines += [f"    pin ({pin}) {{", "      direction : input ;", "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;"]
-        if cell.latch and pin == cell.latch[1]:
+        if (cell.latch and pin == cell.latch[1]) or (cell.flop and pin == cell.flop.clock):
             lines.append("      clock : true ;")
+        if cell.flop and pin == cell.flop.data:
+            lines.append("      nextstate_type : data ;")
         lines += [f"      capacitance : {figure((rise[0] + fall[0]) / 2 * 1e12)} ;",
                   f"      rise_capacitance : {figure(rise[0] * 1e12)} ;",
                   f"      rise_capacitance_range ({figure(rise[1] * 1e12)}, {figure(rise[2] * 1e12)}) ;",
@@ -147,13 +168,15 @@ def cell_lines(cell, area, results):
                       f"        timing_type : {arc.kind} ;"]
             for kind, source, edge in (("cell_rise", tables.delay, "rise"), ("rise_transition", tables.transition, "rise"),
                                        ("cell_fall", tables.delay, "fall"), ("fall_transition", tables.transition, "fall")):
-                lines += table_lines(kind, template, tables.slews, tables.loads, source[edge], 1e9, "        ")
+                if edge in arc.edges:
+                    lines += table_lines(kind, template, tables.slews, tables.loads, source[edge], 1e9, "        ")
             lines.append("      }")
         for arc, tables in arcs:
             template = template_name("energy", tables.slews, tables.loads)
             lines += ["      internal_power () {", f'        related_pin : "{arc.related}" ;']
             for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
-                lines += table_lines(kind, template, tables.slews, tables.loads, tables.energy[edge], 1e12, "        ")
+                if edge in arc.edges:
+                    lines += table_lines(kind, template, tables.slews, tables.loads, tables.energy[edge], 1e12, "        ")
             lines.append("      }")
         lines.append("    }")
     return lines + ["  }"]
@@ -175,7 +198,7 @@ def library_text(name, corner, thresholds, cells_and_results, source):
 
     shapes = {}
     for cell, _, results in cells_and_results:
-        arcs = results.values() if cell.role == "logic" else results["arcs"].values() if cell.role == "latch" else ()
+        arcs = results.values() if cell.role == "logic" else results["arcs"].values() if cell.role in ("latch", "flop") else ()
         for tables in arcs:
             shapes[(len(tables.slews), len(tables.loads))] = tables
     for (slews, loads), tables in sorted(shapes.items()):
@@ -187,7 +210,7 @@ def library_text(name, corner, thresholds, cells_and_results, source):
 
     templates = {}
     for cell, _, results in cells_and_results:
-        for table in (results["constraints"] if cell.role == "latch" else ()):
+        for table in (results["constraints"] if cell.role in ("latch", "flop") else ()):
             if table.kind == "min_pulse_width":
                 slews = [point.enable_slew for point in table.points]
                 templates[f"width_{len(slews)}"] = ["    variable_1 : related_pin_transition ;", f'    index_1 ("{row_text(slews)}") ;']

@@ -117,4 +117,117 @@ library (entries) {
       }
     }
   }
+  cell (DICE_DFFR_X1) {
+    area : 104.832 ;
+    ff (IQ, IQN) {
+      next_state : "D" ;
+      clocked_on : "CLK" ;
+      clear : "!RESET_B" ;
+    }
+    pin (CLK) {
+      direction : input ;
+      clock : true ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : min_pulse_width ;
+        rise_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 2.5074") ;
+          values ("0.08, 0.6, 0.9") ;
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 2.5074") ;
+          values ("0.09, 0.6, 0.9") ;
+        }
+      }
+    }
+    pin (D) {
+      direction : input ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : setup_rising ;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074") ;
+          index_2 ("0.0186, 0.51636, 2.5074") ;
+          values ("0.10, 0.31, 0.32", "0.40, 0.41, 0.42", "0.50, 0.51, 0.52") ;
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074") ;
+          index_2 ("0.0186, 0.51636, 2.5074") ;
+          values ("0.16, 0.31, 0.32", "0.40, 0.41, 0.42", "0.50, 0.51, 0.52") ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : hold_rising ;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074") ;
+          index_2 ("0.0186, 0.51636, 2.5074") ;
+          values ("-0.05, 0.31, 0.32", "0.40, 0.41, 0.42", "0.50, 0.51, 0.52") ;
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074") ;
+          index_2 ("0.0186, 0.51636, 2.5074") ;
+          values ("-0.02, 0.31, 0.32", "0.40, 0.41, 0.42", "0.50, 0.51, 0.52") ;
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : input ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : recovery_rising ;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074") ;
+          index_2 ("0.0186, 0.51636, 2.5074") ;
+          values ("0.21, 0.31, 0.32", "0.40, 0.41, 0.42", "0.50, 0.51, 0.52") ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : removal_rising ;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074") ;
+          index_2 ("0.0186, 0.51636, 2.5074") ;
+          values ("-0.11, 0.31, 0.32", "0.40, 0.41, 0.42", "0.50, 0.51, 0.52") ;
+        }
+      }
+      timing () {
+        related_pin : "RESET_B" ;
+        timing_type : min_pulse_width ;
+        fall_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 2.5074") ;
+          values ("0.12, 0.6, 0.9") ;
+        }
+      }
+    }
+    pin (Q) {
+      direction : output ;
+      function : "IQ" ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_sense : non_unate ;
+        timing_type : rising_edge ;
+        cell_rise (delay_3x4) {
+          index_1 ("0.05, 0.12, 0.4") ;
+          index_2 ("0.001, 0.015, 0.027, 0.3") ;
+          values ("7.00, 7.01, 7.02, 7.03", "7.10, 7.11, 7.12, 7.13", "7.20, 7.21, 7.22, 7.23") ;
+        }
+        cell_fall (delay_3x4) {
+          index_1 ("0.05, 0.12, 0.4") ;
+          index_2 ("0.001, 0.015, 0.027, 0.3") ;
+          values ("8.00, 8.01, 8.02, 8.03", "8.10, 8.11, 8.12, 8.13", "8.20, 8.21, 8.22, 8.23") ;
+        }
+      }
+      timing () {
+        related_pin : "RESET_B" ;
+        timing_sense : positive_unate ;
+        timing_type : clear ;
+        cell_fall (delay_3x4) {
+          index_1 ("0.05, 0.12, 0.4") ;
+          index_2 ("0.001, 0.015, 0.027, 0.3") ;
+          values ("9.00, 9.01, 9.02, 9.03", "9.10, 9.11, 9.12, 9.13", "9.20, 9.21, 9.22, 9.23") ;
+        }
+      }
+    }
+  }
 }

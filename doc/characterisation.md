@@ -60,6 +60,39 @@ A value that is already in the committed Liberty is confirmed by two runs in one
 
 Leakage of a latch is measured in each of its six resting states (D, GATE and the stored Q). A transient of 2 ns writes the stored value through the open latch, closes it where the state has GATE low and moves D, and every internal net is read at its end. An operating point then starts from those voltages (`.nodeset`), and gives the power drawn from VDD with Q within 1% of its rail. The kit's `sg13g2_dlhq_1` showed why the operating point is needed: with GATE low, two of its series nodes float and charge slowly, and the supply current averaged over a transient was still 13.7 nA at 3 to 4 ns and 1.85 nA at 19 to 20 ns, against 0.27 nA at the operating point (state !D&!GATE&!Q, typical corner, in a run outside CI on 2026-12-20). In the first drawing of our latch every net was driven, and the two methods gave the same 475 pW in state D&!GATE&!Q. The redrawn latch's clocked-inverter writers leave a stack node floating wherever both devices beside it are off, as the kit latch's series nodes float, so the operating point is what gives its leakage.
 
+## Flip-flops
+
+DICE_DFFR_X1 is a rising-edge flip-flop with an active-low asynchronous clear. Its Liberty cell holds an `ff` group (`next_state` D, `clocked_on` CLK, `clear` "!RESET_B") and Q's function IQ. The model in `elm_shield/characterise/cells.py` names the data, clock and clear pins and the storage nodes of the master (`m0` to `m3`) and the slave (`s0` to `s3`), so DICE_DFF_X1 and DICE_SDFF_X1 take the same code with their own pins (a scan flip-flop holds SE low through every run).
+
+Every delay and constraint transient starts from a set state. The latch that is closed at the start is held by `.ic` on its four storage nodes while ngspice finds the operating point, and the open one follows its inputs, so no write cycle comes before the measured edge. A set state is fixed for a whole ngspice process, so each set state gets a process of its own.
+
+| arc | set state | measured edge |
+|---|---|---|
+| CLK to Q, `rising_edge` | CLK low, D and the master at the new bit, the slave at the old | CLK rises; one process stores 1 (Q rises) and one stores 0 (Q falls) |
+| RESET_B to Q, `clear` | CLK and D high, both latches at 1 | RESET_B falls; Liberty holds `cell_fall` and `fall_transition` only |
+
+The clear arc is swept with CLK high. In a sweep of all four CLK and D levels over the typical grid, CLK high was the slowest state at every point, by 50 to 70 ps, because the open slave's writers fight the clear until the master has cleared as well, and D moved the delay by less than 0.01 ps. Both arcs start from the index of `sg13g2_dfrbpq_1` and are refined as any other arc.
+
+A flip-flop's window ends once Q has settled, as for any arc, and not before the input edge has covered 90% of its swing, since the clock inverters draw current from rail to rail until then. The edge's slow tail beyond 90% would add 7.3 ns to a run at 2.51 ns and no charge worth measuring. A run between grid points gives only delay and transition, so its window ends at twice the kit cell's delay and transition plus 0.2 ns, and its output is not required to have settled. Our flip-flop is up to 1.6 times slower than the kit's at the slowest edges.
+
+D has no delay arc, and the fall of CLK and the rise of RESET_B are no measured edge, so the runs of the first load of each grid carry those edges after the measured one. In the CLK to Q runs, CLK falls once its rise has ended, onto a master that already holds D, and D then moves to the other level. In the RESET_B to Q runs, RESET_B rises again. Each such edge starts 0.1 ns after the last one ended, because the standing current taken out of its charge is read at its start: at 0.1 ns, D started right at the end of the CLK edge took 4.5% more charge, and at CLK's 90% point 10% more. The load has no bearing on these edges, so their figures are means over the slews only. A PWL source whose times go back is refused, since ngspice reads it without a word and drives another waveform.
+
+Leakage is the power drawn from VDD at the operating point of each of twelve resting states (CLK, D and RESET_B, and the stored Q where RESET_B is high), started by `.nodeset` on the storage nodes. All twelve are copies of the cell, each with its own supply, in one ngspice process.
+
+The constraint tables, found by `elm_shield/characterise/flop.py`, are 3 by 3 over the constrained pin's and CLK's slews (setup, hold, recovery and removal) or a row over the pulsed pin's slews (widths), on the index of the latch's tables. Inputs are behavioural sources of the committed edge, so a narrow pulse is clipped where its edges cross, as for the latch.
+
+| constraint | set state and run | the flip-flop works when |
+|---|---|---|
+| setup, `setup_rising` | D moves from the stored value to the new one t before the 50% point of CLK's rise | Q takes the new value |
+| hold, `hold_rising` | the slave holds the new value and D moves to it t after CLK's rise | Q takes the old value |
+| recovery, `recovery_rising` | cleared, D high; RESET_B rises t before CLK's rise | Q takes 1 |
+| removal, `removal_rising` | cleared, D high; RESET_B rises t after CLK's rise | Q stays within 10% of the supply of 0 throughout |
+| CLK high, `min_pulse_width` rise | CLK low, the master at D, the slave at its inverse; CLK pulses high t wide | Q takes D, on two copies of the cell with D at 1 and 0 |
+| CLK low, `min_pulse_width` fall | CLK high, both latches at the inverse of D; CLK pulses low t wide | Q takes D at the pulse's second edge, on two copies |
+| RESET_B low, `min_pulse_width` fall | CLK low, D and both latches at 1; RESET_B pulses low t wide | Q falls and stays within 10% of the supply of 0 |
+
+A capture passes when Q passes its 50% point within 1.1 times the free-running delay after the capturing edge's 50% point, and ends within 10% of the supply of its new rail. The free-running delay is read from the flip-flop's own CLK to Q or RESET_B to Q table at the capturing edge's slew and 5 fF, which were swept from the same set states, so no run a point is spent on it. Committed values are confirmed by two runs in one process, at 1 ps less and 1 ps more. They place their edges where the search does and end once those two values are judged. With edges placed for the two runs alone, 9 of 63 values at the typical corner failed their confirmation by a step and were bisected again. A point with no committed value, or whose confirmation fails, is searched from both ends of a bracket centred on the value of `sg13g2_dfrbpq_1`'s table at the same point, reaching 0.3 ns plus that value plus the slower slew either side, and then bisected to 1 ps. The kit's flip-flop has a shorter data path: at the slow corner with both edges at 2.51 ns, a rising D's setup and hold came to 1.72 and -1.72 ns, so a narrower bracket left the value outside it.
+
 ## Capacitance, leakage and energy
 
 - Pin capacitance is measured as the kit's Liberty gives it, as described in the next section.
@@ -119,6 +152,16 @@ The figures below come from `python -m elm_shield.characterise --workers 2 --cor
 
 Each run wrote Liberty equal to the committed files. At the fast corner one setup value of a falling D did not hold its confirmation and was bisected again, to the same value, in 16 more runs. The same runs with the straight ramp, before this change, took 209 s, 220 s and 204 s. The edge of 17 points puts a breakpoint into every transient at each of its points, and the solver shortens its steps at each, so every run is longer. The latch's delay arcs take most of the delay sweeps' time: their runs are long, with four GATE edges at the table's slew in each run of the GATE to Q arc, and the steps shorter than 10 ps that sharp output edges need. With no committed value, as after this change's new edge, the latch's constraints were bisected in 659 to 687 runs a corner, and all three corners took 1026 s with seven workers.
 
+DICE_DFFR_X1 was characterised on the first draft of its schematic (78 devices, four shared CLK inverters, 0.35 and 0.32 um cores, with its devices as subcircuit lines), since it has no layout yet, with a stand-in LEF of 65 sites, by `python -m elm_shield.characterise --workers 2 --extracted build/h1/extracted --lef build/h1/lef/{cell}.lef DICE_DFFR_X1` on two cores (`taskset -c 2,3`) on this machine on 2026-12-20, all three corners in one run. The delay arcs were swept once each, from the index of `sg13g2_dfrbpq_1`, and no grid cell missed.
+
+| corner | delay transients | their ngspice time | constraint transients and leakage | their ngspice time | committed values confirmed |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 255 | 222.1 s | 126 | 142.5 s | 63 of 63 |
+| slow_1p08V_125C | 255 | 263.8 s | 152 | 145.4 s | 61 of 63 |
+| fast_1p32V_m40C | 255 | 201.9 s | 126 | 127.1 s | 63 of 63 |
+
+The run took 584 s on two cores, against the 5 minutes that the plan allows the flip-flop. It has not been repeated on the present schematic (86 devices, 0.50 um cores). It started from the Liberty of a first run with no committed value (`--start ""`), which bisected all 63 values a corner in 879 to 893 transients and took 2356 s, with other runs sharing the two cores part of the time. At the slow corner two removal values failed their confirmation, because near the boundary Q rose later than the confirming runs judge it, and were bisected again to the same values. The delay sweeps take 688 s of the 1103 s of ngspice time. A time step of the flip-flop costs about 1.5 ms on this machine, and the 10 ps largest step sets the step count of every long run: a run at 0.3 pF lasts about 6 ns while Q settles, and one at 2.51 ns lasts 4 ns before the clock has switched. Every constraint value came out equal to the first run's.
+
 ## Checks of our own
 
 `tests/test_characterise.py` holds the characteriser's own tests. One delay is also simulated apart from the characteriser: `tests/cases/inv_x1_delay.sp` drives INV_X1 with the committed edge, written as a behavioural source from the points in `signoff/kit_edge.toml`, at 174 ps and 39 fF, and its fall and rise delays must lie within 3% of the typical `cell_fall` and `cell_rise` entries. Rise and fall differ by 11% at that point, so a swapped edge or a factor of two fails the test.
@@ -126,5 +169,7 @@ Each run wrote Liberty equal to the committed files. At the fast corner one setu
 `signoff` compares pin capacitance only within a factor of 1.35, so `tests/cases/inv_x1_capacitance.sp` drives INV_X1 with the committed edge at 2.51 ns and 1 fF, where both capacitance ranges have their greatest, and integrates the input charge up to the 50% point with a largest step of 10 ps, about 170 steps across the window. Each edge's figure must lie within 1% of the greatest of its typical range, and rise and fall differ by 4% there. The same deck set to 18.6 ps, with a largest step of 1 ps, gave 2.0% (rise) and 1.1% (fall) more than the characteriser's least figures, because the characteriser's window there is about 13 ps long and holds only a few of its steps (a run outside CI on 2026-12-20). That point is one of 80 in the mean.
 
 `signoff` does not simulate a tie's leakage, so `tests/cases/tiehi_operating.sp` measures TIEHI apart from the characteriser, with a DC sweep of a load current in place of operating points. Its leakage must lie within 2% of the typical `cell_leakage_power`, and its output droop at 10 uA within 2% of the figure in `doc/compare.md`.
+
+`tests/test_flop.py` holds the flip-flop's own tests. `signoff` compares pin capacitance and leakage only within a factor of 1.35, so two decks written apart from the characteriser run on the schematic. `tests/cases/dffr_data_charge.sp` writes 0 into one copy and 1 into another through the pins, lets CLK fall, and moves D on each with a straight ramp of 0.1 ns. D's rise and fall capacitance from the characteriser's CLK to Q runs at the same slew must lie within 2% of the charge it integrates up to D's 50% point, over 0.4 of the supply, and rise and fall differ by 10% there (6.25 and 6.92 fF against 6.22 and 6.90 fF in a run on this machine on 2026-12-20). `tests/cases/dffr_leakage.sp` finds the operating point of the state CLK&D&RESET_B&Q from a `.nodeset` of its own, and the characteriser's figure for that state must lie within 1%. The cleared state with CLK and D high differs from it by more than 1%.
 
 `doc/compare.md` sets each cell beside the kit's cell of the same function and drive, measured by the same bench on both extracted layouts, with the kit's own Liberty value beside them.
