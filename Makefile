@@ -80,7 +80,7 @@ charges:
 	$(PYTHON) -m elm_shield.hardening.charges
 
 # KIT COMPARISON
-KIT_CELLS := sg13g2_inv_1 sg13g2_buf_2 sg13g2_tiehi sg13g2_tielo sg13g2_dlhq_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_buf_2 sg13g2_tiehi sg13g2_tielo sg13g2_dlhq_1 sg13g2_dfrbp_1
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 
 $(KIT_EXTRACTED) &:

@@ -10,7 +10,7 @@ BLOCK_SOURCES := $(addprefix block/,block.mk config.mk elm_block.sdc make_tracks
 .PHONY: block
 block: build/block/6_final.gds build/block/6_final.odb
 
-build/block/elm_block.v: block/netlist.py | $(VENV)/.done
+build/block/elm_block.v: block/netlist.py elm_shield/cells/__init__.py | $(VENV)/.done
 	$(PYTHON) block/netlist.py --out $@
 
 # The platform's stream map puts the die area on 189/4, which the IHP layer table does not list, so the copy

@@ -29,6 +29,8 @@ override export ABC_DRIVER_CELL = BUF_X2
 # The platform's latch and clock-gate maps instantiate kit cells.
 override export LATCH_MAP_FILE =
 override export CLKGATE_MAP_FILE =
+# Clock-tree synthesis buffers the flip-flop chain's clock with our buffer, since no kit buffer is loaded.
+export CTS_BUF_LIST = BUF_X2
 
 # FLOORPLAN
 # The platform sets CoreSite without ?=, so only override takes.

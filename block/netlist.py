@@ -2,6 +2,9 @@ import argparse
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from elm_shield.cells import CELLS as DRAWN  # noqa: E402
+
 MODULE = "elm_block"
 LANES = 8
 TRUNK = 7  # inverters from an input to its fork
@@ -9,6 +12,8 @@ BRANCHES = 4  # chains that each fork's BUF_X2 drives
 BRANCH = 6  # inverters from a fork to an output
 TIED = 4  # inverters after each tie cell
 LATCHED = 4  # lanes whose fork also feeds a DICE_LATCH_X1
+FLOP = "DICE_DFFR_X1"
+FLOPS = 8  # flip-flops in the chain from chain_in to its output
 
 
 class Block:
@@ -49,7 +54,7 @@ def chain(block, prefix, start, length, end=None):
     return net
 
 
-def build():
+def build(flops=FLOPS):
     block = Block()
     for lane in range(LANES):
         source = f"in{lane:02d}"
@@ -80,6 +85,17 @@ def build():
         sink = f"out{len(block.outputs):02d}"
         block.outputs.append(sink)
         chain(block, prefix, f"{prefix}_level", TIED, end=sink)
+
+    # FLIP-FLOP CHAIN
+    if flops:
+        block.inputs += ["clk", "reset_b", "chain_in"]
+        sink = f"out{len(block.outputs):02d}"
+        block.outputs.append(sink)
+        net = "chain_in"
+        for stage in range(flops):
+            out = sink if stage == flops - 1 else f"chain_q{stage}"
+            block.add(FLOP, f"chain_flop{stage}", CLK="clk", D=net, RESET_B="reset_b", Q=out)
+            net = out
     return block
 
 
@@ -87,9 +103,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the routed block's structural netlist.")
     parser.add_argument("--out", default="block/elm_block.v")
     args = parser.parse_args(argv)
+
+    # The chain joins the block once the flip-flop is drawn, so that the flow never meets a cell without views.
+    flops = FLOPS
+    if FLOP not in DRAWN:
+        print(f"netlist: {FLOP} is not drawn yet, so the block has no flip-flop chain", file=sys.stderr)
+        flops = 0
     os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
     with open(args.out, "w") as handle:
-        handle.write(build().verilog())
+        handle.write(build(flops).verilog())
     return 0
 
 

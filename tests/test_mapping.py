@@ -83,3 +83,99 @@ def test_output_with_two_drivers_fails():
     cells = TIES | {"b1": {"type": "BUF_X2", "connections": {"A": [2], "X": [4]}}}
     with pytest.raises(mapping.MappingError, match="two drivers"):
         mapping.Netlist(module(cells, PORTS), PINS)
+
+
+# REGISTERS
+REGISTERS = ["tests/cases/reset_register.v", "--top", "reset_register", "--clock", "clk",
+             "--register", "q=d,rst_n", "--register", "r=e,1"]
+
+
+def without_flip_flop(text):
+    return without_cell(text, mapping.FLOP[0]) if f"  cell ({mapping.FLOP[0]})" in text else text
+
+
+def with_group(text, group):
+    """A Liberty text with one more cell group before its library's closing brace."""
+    end = text.rstrip().rindex("}")
+    return text[:end] + group + "}\n"
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the built Liberty has no DICE_DFFR_X1 until the cell is drawn and characterised")
+def test_registers_map_onto_the_dice_flip_flop(capsys):
+    assert mapping.main(REGISTERS) == 0
+    assert "8 DICE_DFFR_X1, 4 TIEHI" in capsys.readouterr().out
+
+
+def test_library_without_the_flip_flop_fails(tmp_path, capsys):
+    library = tmp_path / "no_flop.lib"
+    library.write_text(without_flip_flop(open(mapping.TYPICAL).read()))
+    assert mapping.main(REGISTERS + ["--liberty", str(library)]) == 1
+    assert "$_DFF_PN0_) cannot be legalized" in capsys.readouterr().err
+
+
+def test_kit_flip_flop_in_the_library_fails(tmp_path, capsys):
+    library = tmp_path / "kit_flop.lib"
+    library.write_text(with_group(without_flip_flop(open(mapping.TYPICAL).read()), open("tests/cases/kit_flop.lib").read()))
+    assert mapping.main(REGISTERS + ["--liberty", str(library)]) == 1
+    err = capsys.readouterr().err
+    assert "is the kit cell sg13g2_dfrbp_1" in err
+    assert "0 DICE_DFFR_X1 for 8 register bits" in err
+
+
+def test_register_without_a_clock_fails(capsys):
+    assert mapping.main([word for word in REGISTERS if word not in ("--clock", "clk")]) == 1
+    assert "--register needs --clock" in capsys.readouterr().err
+
+
+FLOP_PINS = PINS | {"DICE_DFFR_X1": {"CLK": "input", "D": "input", "RESET_B": "input", "Q": "output"},
+                    "DICE_LATCH_X1": {"D": "input", "GATE": "input", "Q": "output"},
+                    "sg13g2_dfrbp_1": {"CLK": "input", "D": "input", "RESET_B": "input", "Q": "output", "Q_N": "output"}}
+FLOP_PORTS = {"clk": {"direction": "input", "bits": [2]}, "rst_n": {"direction": "input", "bits": [3]},
+              "d": {"direction": "input", "bits": [4, 5]}, "q": {"direction": "output", "bits": [6, 7]},
+              "e": {"direction": "input", "bits": [8]}, "r": {"direction": "output", "bits": [9]}}
+FLOP_REGISTERS = {"q": ("d", "rst_n"), "r": ("e", None)}
+STORAGE = {"DICE_DFFR_X1", "DICE_LATCH_X1", "sg13g2_dfrbp_1"}
+
+
+def flop(data, output, reset, clock=2, cell="DICE_DFFR_X1"):
+    return {"type": cell, "connections": {"CLK": [clock], "D": [data], "RESET_B": [reset], "Q": [output]}}
+
+
+def registers(**changes):
+    cells = {"f0": flop(4, 6, 3), "f1": flop(5, 7, 3), "f2": flop(8, 9, 10), "t1": {"type": "TIEHI", "connections": {"L_HI": [10]}}}
+    return mapping.Netlist(module(cells | changes, FLOP_PORTS), FLOP_PINS)
+
+
+def test_registers_as_wanted_pass():
+    assert mapping.check(registers(), {}, {}, "clk", FLOP_REGISTERS, STORAGE) == []
+
+
+@pytest.mark.parametrize("changes, wanted", [
+    ({"t1": {"type": "TIELO", "connections": {"L_LO": [10]}}}, ["no TIEHI in the netlist", "f2.RESET_B is not held high by TIEHI.L_HI"]),
+    ({"f2": flop(8, 9, 3)}, ["f2.RESET_B is not held high by TIEHI.L_HI"]),
+    ({"f0": flop(4, 6, 10)}, ["f0.RESET_B is not on rst_n"]),
+    ({"f0": flop(5, 6, 3), "f1": flop(4, 7, 3)}, ["f0.D is not on bit 0 of d", "f1.D is not on bit 1 of d"]),
+    ({"f1": flop(5, 7, 3, clock=3)}, ["f1.CLK is not on clk"]),
+])
+def test_register_wired_wrongly_fails(changes, wanted):
+    assert mapping.check(registers(**changes), {}, {}, "clk", FLOP_REGISTERS, STORAGE) == wanted
+
+
+def test_register_from_a_latch_fails():
+    netlist = registers(f1={"type": "DICE_LATCH_X1", "connections": {"D": [5], "GATE": [2], "Q": [7]}})
+    assert mapping.check(netlist, {}, {}, "clk", FLOP_REGISTERS, STORAGE) == [
+        "q bit 7 is not driven by DICE_DFFR_X1.Q", "2 DICE_DFFR_X1 for 3 register bits", "f1 is a DICE_LATCH_X1, not a DICE_DFFR_X1"]
+
+
+def test_kit_flip_flop_in_the_netlist_fails():
+    kit = flop(5, 7, 3, cell="sg13g2_dfrbp_1")
+    kit["connections"]["Q_N"] = [11]
+    assert mapping.check(registers(f1=kit), {}, {}, "clk", FLOP_REGISTERS, STORAGE) == [
+        "f1 is the kit cell sg13g2_dfrbp_1", "q bit 7 is not driven by DICE_DFFR_X1.Q", "2 DICE_DFFR_X1 for 3 register bits",
+        "f1 is a sg13g2_dfrbp_1, not a DICE_DFFR_X1"]
+
+
+def test_kit_cell_outside_the_library_fails():
+    pins = {name: pins for name, pins in FLOP_PINS.items() if not name.startswith(mapping.KIT_PREFIX)}
+    with pytest.raises(mapping.MappingError, match="sg13g2_dfrbp_1, which the library does not hold"):
+        mapping.Netlist(module({"f0": flop(4, 6, 3, cell="sg13g2_dfrbp_1")}, FLOP_PORTS), pins)

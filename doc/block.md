@@ -4,7 +4,7 @@ The test block shows that OpenROAD places and routes our cells as drawn, on rows
 
 ## Netlist
 
-`block/netlist.py` writes the structural netlist `block/elm_block.v`. Each of 8 inputs drives a trunk of seven inverters and a BUF_X2, which forks into four chains of six inverters, each ending at an output. The forks of the first four lanes also feed the D input of a DICE_LATCH_X1 each, whose GATE comes from the input `gate` and whose Q is an output. TIEHI and TIELO each drive a chain of four inverters to an output of their own. Every row cell that is drawn appears in the final block: INV_X1, BUF_X2, DICE_LATCH_X1, TIEHI and TIELO from the netlist and the flow, TAP from the tap step and FILL1 from the fill step. New cells join the netlist as they are drawn.
+`block/netlist.py` writes the structural netlist `block/elm_block.v`. Each of 8 inputs drives a trunk of seven inverters and a BUF_X2, which forks into four chains of six inverters, each ending at an output. The forks of the first four lanes also feed the D input of a DICE_LATCH_X1 each, whose GATE comes from the input `gate` and whose Q is an output. TIEHI and TIELO each drive a chain of four inverters to an output of their own. A chain of 8 DICE_DFFR_X1 runs from the input `chain_in` to an output, the Q of each flip-flop driving the D of the next, with every CLK on the input `clk` and every RESET_B on the input `reset_b`. Every row cell that is drawn appears in the final block: INV_X1, BUF_X2, DICE_LATCH_X1, TIEHI and TIELO from the netlist and the flow, TAP from the tap step and FILL1 from the fill step. New cells join the netlist as they are drawn. The generator adds the flip-flop chain only when `build/lef/DICE_DFFR_X1.lef` exists, and says so when it leaves the chain out, so the flow never meets a cell without views.
 
 | port | direction | width |
 |---|---|---|
@@ -13,8 +13,12 @@ The test block shows that OpenROAD places and routes our cells as drawn, on rows
 | out00 to out31 | output, one for each chain of a fork | 32 |
 | out32 to out35 | output, Q of the four latches | 4 |
 | out36, out37 | output, from the TIEHI and TIELO chains | 2 |
+| clk | input, CLK of every flip-flop | 1 |
+| reset_b | input, RESET_B of every flip-flop | 1 |
+| chain_in | input, D of the first flip-flop | 1 |
+| out38 | output, Q of the last flip-flop | 1 |
 
-The SDC sets a virtual clock of 10 ns with 2 ns input and output delays, an INV_X1 driving every input and four INV_X1 inputs loading every output.
+The SDC puts a clock of 10 ns on `clk`, and sets 2 ns input and output delays against it, an INV_X1 driving every other input and four INV_X1 inputs loading every output. Without the chain the block has no `clk`, and the same clock is virtual.
 
 ## Flow
 
@@ -39,12 +43,13 @@ Yosys reads the structural netlist as its RTL, so the flow's own tie and buffer 
 | `TIEHI_CELL_AND_PORT` | `TIEHI L_HI` |
 | `TIELO_CELL_AND_PORT` | `TIELO L_LO` |
 | `ABC_DRIVER_CELL` | `BUF_X2` |
+| `CTS_BUF_LIST` | `BUF_X2` |
 | `LATCH_MAP_FILE`, `CLKGATE_MAP_FILE` | empty, since the platform's maps instantiate kit cells |
 | `DONT_USE_CELLS` | `TAP FILL1` |
 
 The rails meet the grid only in the ring. With straps over the rows, each via stack from a Metal1 rail up to Metal4 put a Metal2 pad 0.145 um into the rows on either side, and where DICE_LATCH_X1 lay under a strap its own Metal2, 0.32 um from its edge, came within 0.175 um of the pad: the kit's DRC found 12 markers of M2.b (0.21 um) in the routed block. OpenROAD's detailed router reported no violation there, and the grid is drawn before placement, so the rails now meet the grid outside the rows. The demonstrator's grid will meet the same rows.
 
-Tie fan-out repair, port buffering, design repair after placement, clock-tree synthesis and timing repair run as ORFS sets them. OpenROAD's `remove_buffers` would take out the netlist's BUF_X2 forks, so two settings keep it from running. `REMOVE_ABC_BUFFERS = 0` runs timing repair at floorplan in its place, and `GPL_TIMING_DRIVEN = 0` turns off timing-driven global placement, which calls it first. The library has no antenna diode yet, so antenna repair is off. The block's only clock is virtual, and clock-tree synthesis finds no clock net to buffer.
+Tie fan-out repair, port buffering, design repair after placement, clock-tree synthesis and timing repair run as ORFS sets them. OpenROAD's `remove_buffers` would take out the netlist's BUF_X2 forks, so two settings keep it from running. `REMOVE_ABC_BUFFERS = 0` runs timing repair at floorplan in its place, and `GPL_TIMING_DRIVEN = 0` turns off timing-driven global placement, which calls it first. The library has no antenna diode yet, so antenna repair is off. Clock-tree synthesis buffers `clk` with BUF_X2 (`CTS_BUF_LIST`), the only buffer loaded. Without the chain the clock is virtual, and clock-tree synthesis finds no clock net to buffer.
 
 ## Checks
 
@@ -54,7 +59,7 @@ Tie fan-out repair, port buffering, design repair after placement, clock-tree sy
 
 ## Results
 
-The figures below come from `make block` and `signoff run --only routed` on this machine on 2026-12-20, on the tree that was committed with them. CI's own run of the same tree gives the flow time in the closing note of that change.
+The figures below come from `make block` and `signoff run --only routed` on this machine on 2026-12-20, on the tree that was committed with them. That run had no flip-flop chain, because DICE_DFFR_X1 had no LEF yet, and the block has not been routed with the chain. CI's own run of the same tree gives the flow time in the closing note of that change.
 
 | figure | value |
 |---|---|

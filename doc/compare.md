@@ -81,3 +81,15 @@ Setup and hold are those of D to the falling GATE, with 18.6 ps edges on both, f
 | input capacitance of GATE (fF) | 14.37 | not run | 2.28 | |
 | leakage, mean of the six states (pW) | 303.3 | 317.8 | 368.5 | 0.862 |
 | area (um2) | 59.6736 | 30.8448 | | |
+
+## Density of the DICE cells
+
+Width is read from the LEF, devices are counted in the netlist of `signoff extract`, and the Metal2 obstruction is the union of the cell's Metal2 OBS rectangles in its LEF, which the block's router cannot use.
+
+| cell | width (sites) | devices | sites a device | Metal2 obstruction (um2) | kit cell | width (sites) | devices | sites a device | Metal2 obstruction (um2) |
+|---|---|---|---|---|---|---|---|---|---|
+| DICE_LATCH_X1 | 37 | 38 | 0.97 | 15.422 | sg13g2_dlhq_1 | 17 | 18 | 0.94 | 0.000 |
+
+## Not drawn yet
+
+These DICE cells have a schematic but no layout, so they have no extracted netlist and no row above: DICE_DFFR_X1. `signoff/pending` lists them.
