@@ -19,12 +19,12 @@ Findings of the plan's review
      - A slave node joined to its master node by a plain transmission gate sets two equal minimum cores against each other. With the master at 1 and the slave at 0 when CLK rose, the old slave state overwrote the master at tt, all eight nodes hung near 0.52 V at ss, and with 0.5 fF more on each slave node no corner captured.
      - high
      - Each slave node is written through its own gate by its own inverter from a master node of opposite value, sized like the latch's write path. Case 2 below changes which master nodes feed ``s1`` and ``s3``.
-     - A capture bench at tt, ss and ff with 1 fF extra on every node of either latch, and the logic check of ``signoff`` at tt and ss. The latch's part runs now: the ``latch_capture`` bench of DICE_LATCH_X1 writes 1 and 0 with 1 fF extra on each storage node at all three corners in ``signoff run``, with the limits of ``doc/spec.md``. The flip-flop is not built yet, step 6 (DICE_DFFR_X1), and the pending row ``review:R1`` holds it.
+     - A capture bench at tt, ss and ff with 1 fF extra on every node of either latch, and the logic check of ``signoff`` at tt and ss. The latch's part runs now: the ``latch_capture`` bench of DICE_LATCH_X1 writes 1 and 0 with 1 fF extra on each storage node at all three corners in ``signoff run``, with the limits of ``doc/spec.md``. The flip-flop's capture bench (``dffr_capture``, ``benches/cells/dice_dffr_capture.sp``) writes 1 over 0 and 0 over 1 into both latches with 1 fF extra on all eight storage nodes and passes at all three corners on the schematic (``signoff sim --schematic`` with the cell added to a copy of the library's list, 2026-12-20, figures in ``doc/spec.md``). Its rows run in ``signoff run`` once DICE_DFFR_X1 is drawn, which no placement has yet allowed (``doc/cells.md``), and the pending row ``review:R1`` holds it.
    * - R2
      - With the core at 1010 and RESET_B low, cutting the pull-ups of ``x0`` and ``x2`` and the pull-downs of ``x1`` and ``x3`` left the state unchanged after 2.8 to 4.75 ns in both clock phases, because the devices that would pull each node over are held off by the stored state. A parallel forcing device alone clears the core but fights the write driver of an open latch.
      - high
      - A parallel forcing device on every node, a series device that cuts the opposing stack, and RESET_B closing the write paths. Case 1 below adds a rule for the reset drivers.
-     - A reset bench with RESET_B low in both CLK phases and D at both levels at ss and ff, the capture bench of R1 again, and the recovery and removal arcs of ``signoff``. Not built yet, step 6 (DICE_DFFR_X1). The pending row ``review:R2`` holds it.
+     - A reset bench with RESET_B low in both CLK phases and D at both levels at ss and ff, the capture bench of R1 again, and the recovery and removal arcs of ``signoff``. The reset bench (``dffr_reset``) clears all eight nodes in both CLK phases with D at both levels, holds the reset after RESET_B rises and captures 1 at the next edge, at all three corners on the schematic (same runs as R1). The characteriser writes recovery and removal tables, but they need the drawn cell to enter the Liberty. The pending row ``review:R2`` holds it.
    * - R3
      - The plan named storage nodes only in the schematic. kpex names a net only from a layout label, and a KLayout extraction gave an unlabelled net the name ``$2``. Since ``signoff`` probes only labelled nets in a fault copy, every strike, the broken-feedback fault and the spacing script would find no node, or the wrong one if matched by position.
      - high
@@ -129,7 +129,7 @@ The section "DICE storage" of the plan was rewritten for the three cases above, 
 Third round: after the latch was built
 --------------------------------------
 
-A bench written apart from the project's struck the drawn latch's kpex netlist across its closing edge, and one reviewer then read the changed plan. *Design review of the architecture*, third round, holds the cases. The findings that bear on the latch are kept here, and the flip-flops' findings (R15 to R18) come with their cells.
+A bench written apart from the project's struck the drawn latch's kpex netlist across its closing edge, and one reviewer then read the changed plan. *Design review of the architecture*, third round, holds the cases. The findings that bear on the latch and on DICE_DFFR_X1 are kept here. R15 comes with DICE_SDFF_X1.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +145,21 @@ A bench written apart from the project's struck the drawn latch's kpex netlist a
      - high
      - Every storage node has a data path of its own from the pin, and no node of one path drives a device of another. The latch was redrawn with a clocked-inverter writer for each node: ``x1`` and ``x3`` take D at the gates of their data devices, ``x0`` and ``x2`` each take an inverter of D of their own, and the stack node between a data device and a clock device belongs to one writer. The redraw holds 38 devices in 37 sites.
      - The ``strike_closing_edge`` row of ``signoff run``, slow corner: every storage and driver node struck at 2 pC at 800, 600, 400, 200 and 100 ps before GATE's 50% point, at it and 50 ps after, in both stored values, 266 runs in all. The redrawn latch holds all of them.
+   * - R16
+     - DICE_DFFR_X1 has 63 constraint values a corner. At the latch's three runs a value and 0.93 s a run, its characterisation alone takes 8.3 min on two cores against 5 min, and the screening 2.8 to 6.7 min against 3 min, so CI came to 61 to 76 min on two cores.
+     - high
+     - Transients start from a set state and last at most 2.5 ns, constraints are confirmed in one process, timed strikes use seven offsets, each storage cell has its own bench, and DICE_DFFR_X1's measured figures decide whether the plan must change before the next flip-flop.
+     - Not met. The characteriser now starts every flip-flop transient from a set state (``.ic`` on the closed latch's nodes) and confirms committed constraints one step either side in one process per table. On the first draft of the schematic it took 584 s for three corners on two cores (255 delay and 126 to 152 constraint transients a corner, 165 to 205 s a corner), against 5 min. A time step of the flip-flop costs about 1.5 ms, and runs at the heaviest load last about 6 ns while Q settles. Three flip-flops at this rate add about 29 min to CI, so the budget does not close and the plan needs its review before DICE_DFF_X1 is drawn. The pending row ``review:R16`` holds it.
+   * - R17
+     - With master and slave side by side, at least 9 nets cross some vertical line of DICE_DFFR_X1, and Metal1 has 7 lanes between the rails.
+     - high
+     - Horizontal Metal2 on lanes that hold no pin landing, each pin's Metal2 track clear for a track pitch above and below its landing, and the Metal2 obstruction reported beside the kit's cell.
+     - Not met. The router keeps each pin's track clear (``tests/test_dice_routes.py``) and uses Metal2 on every row, but no placement of the 86-device flip-flop routed (``doc/cells.md``): the best left 9 grid points shared on 81 columns. A node that joins its NMOS and PMOS drains in metal takes a column on one metal, where the other carries every passing wire, and the least worst count of nets across a block boundary over all block orders is 8. The pending row ``review:R17`` holds it.
+   * - R18
+     - 78 devices at 0.8 sites a device is 62.4 sites, not 60, and the demonstrator's voters and multiplexers had been swapped.
+     - medium
+     - Widths from device counts (DICE_DFFR_X1 63 sites), and the demonstrator at about 66% of the TMR version at 63 sites, 68% at the goal, and below it up to 105 sites.
+     - Not met: DICE_DFFR_X1 is not drawn. The best placement tried is 87 sites for 86 devices (1.01 sites a device), over the 65-site goal, and the pending row ``review:R18`` holds it. At 87 sites the demonstrator's DICE version would be about 85% of the TMR version by the plan's arithmetic, still below it.
 
 Findings of the project's own runs
 ----------------------------------

@@ -181,6 +181,157 @@ The four closest pairs are each an NMOS drain on the clock side of one node agai
 
 A copy of the latch with one feedback connection cut must upset where the intact latch holds. The fault `broken_feedback` ties the gate of MP0, the pull-up of `x0`, to VDD in the layout and the schematic alike, so that `x0` has no restoring device while it holds 1. On that copy the 2 pC single-node strikes of the screening (row `strike_single_node`) upset the latch, where the intact latch holds in all 8 runs. The copy is drawn from the redrawn latch, where MP0's gate contact on lane F is joined to the VDD source contact above it and the route of `x3` stops short of it.
 
+## DICE_DFFR_X1
+
+DICE_DFFR_X1 is a flip-flop that takes D at the rising edge of CLK, with an active-low asynchronous reset. While RESET_B is low, Q is 0 whatever CLK and D do, and the first rising CLK edge after RESET_B has risen captures D again.
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | D is captured at its rising edge |
+| D | input | data |
+| RESET_B | input | clears the flop to 0 while low, asynchronous |
+| Q | output | the stored bit |
+| VDD | supply | 1.2 V nominal |
+| VSS | ground | |
+
+### Circuit
+
+The flop is a master latch, open while CLK is low, followed by a slave latch, open while CLK is high. Each is a DICE core as in DICE_LATCH_X1, with nodes `m0` to `m3` in the master and `s0` to `s3` in the slave. A flop that stores the bit b holds `m0`, `m2`, `s0` and `s2` at b and `m1`, `m3`, `s1` and `s3` at the inverse, and Q is b.
+
+Every storage node has a writer of its own, and every writer has a clock device gated from the CLK pin and one gated by a local CLK inverter of its own, at the storage node, with its data devices at the rails. The nodes between them belong to that writer alone.
+
+- The writers of `m1` and `m3` are clocked NANDs of D and RESET_B. Two parallel PMOS (D, RESET_B) and two series NMOS (D, RESET_B) form the data side, and the PMOS clock device takes CLK.
+- The writers of `m0` and `m2` each take a NAND of D and RESET_B of their own (`nd0`, `nd2`) into a clocked inverter. No node of one path drives a device of another, which is the rule of separate data paths (*elm-shield architecture*, "DICE storage").
+- The slave's writers are clocked inverters, each from one master node of the opposite value: `s0` from `m1`, `s1` from `m0`, `s2` from `m3` and `s3` from `m2`. Their NMOS clock device takes CLK. No master node reaches more than one slave node, and this order held every timed master strike of the review, where the first order planned did not (*Design review of the architecture*, S2).
+- Eight local CLK inverters each drive one write gate. `cm0` to `cm3` drive the NMOS clock device of master writer i, and `cs0` to `cs3` the PMOS clock device of slave writer i. The architecture allows one inverter to serve several writers, but with one for each writer fewer nets cross from the slave half of the cell to the master half. In either clock phase a struck inverter can open only its own writer, whose node the core of the closed latch then restores.
+
+RESET_B acts on device gates only. In each latch a PMOS gated by RESET_B forces `m1` and `m3` (`s1` and `s3`) high, and an NMOS gated by RESET_B cuts each of their pull-down stacks (through `mr1`, `mr3`, `sr1` and `sr3`). `m0`, `m2`, `s0` and `s2` then fall through the interlock. With RESET_B low the NANDs write the reset value into an open master, so the master's writers never fight the forcing devices, and an open slave copies the master, which resets too. Q is driven by an inverter from `s1`, with the devices of INV_X1.
+
+| devices | drive | PMOS gate | NMOS gate | PMOS width (um) | NMOS width (um) |
+|---|---|---|---|---|---|
+| MPm0, MNm0 | m0 | m3 | m1 | 0.50 | 0.50 |
+| MPm1, MNm1 | m1, NMOS through mr1 | m0 | m2 | 0.50 | 0.50 |
+| MPm2, MNm2 | m2 | m1 | m3 | 0.50 | 0.50 |
+| MPm3, MNm3 | m3, NMOS through mr3 | m2 | m0 | 0.50 | 0.50 |
+| MPs0, MNs0 | s0 | s3 | s1 | 0.50 | 0.50 |
+| MPs1, MNs1 | s1, NMOS through sr1 | s0 | s2 | 0.50 | 0.50 |
+| MPs2, MNs2 | s2 | s1 | s3 | 0.50 | 0.50 |
+| MPs3, MNs3 | s3, NMOS through sr3 | s2 | s0 | 0.50 | 0.50 |
+| MPFm1, MNCm1 | m1 (forced), mr1 (cut) | RESET_B | RESET_B | 0.30 | 0.50 |
+| MPFm3, MNCm3 | m3 (forced), mr3 (cut) | RESET_B | RESET_B | 0.30 | 0.50 |
+| MPFs1, MNCs1 | s1 (forced), sr1 (cut) | RESET_B | RESET_B | 0.30 | 0.50 |
+| MPFs3, MNCs3 | s3 (forced), sr3 (cut) | RESET_B | RESET_B | 0.30 | 0.50 |
+| MPWC1, MNWC1 | m1 from mwp1, mwn1 (clock) | CLK | cm1 | 0.50 | 0.50 |
+| MPWR1, MNWR1 | mwp1, mwn1 to mwr1 (reset) | RESET_B | RESET_B | 0.50 | 0.60 |
+| MPWD1, MNWD1 | mwp1, mwr1 (data) | D | D | 0.50 | 0.60 |
+| MPWC3, MNWC3 | m3 from mwp3, mwn3 (clock) | CLK | cm3 | 0.50 | 0.50 |
+| MPWR3, MNWR3 | mwp3, mwn3 to mwr3 (reset) | RESET_B | RESET_B | 0.50 | 0.60 |
+| MPWD3, MNWD3 | mwp3, mwr3 (data) | D | D | 0.50 | 0.60 |
+| MPND0, MNND0 | nd0, NMOS to ndn0 | D | D | 0.30 | 0.40 |
+| MPNR0, MNNR0 | nd0, ndn0 | RESET_B | RESET_B | 0.30 | 0.40 |
+| MPWC0, MNWC0 | m0 from mwp0, mwn0 (clock) | CLK | cm0 | 0.50 | 0.50 |
+| MPWD0, MNWD0 | mwp0, mwn0 (data) | nd0 | nd0 | 0.50 | 0.40 |
+| MPND2, MNND2 | nd2, NMOS to ndn2 | D | D | 0.30 | 0.40 |
+| MPNR2, MNNR2 | nd2, ndn2 | RESET_B | RESET_B | 0.30 | 0.40 |
+| MPWC2, MNWC2 | m2 from mwp2, mwn2 (clock) | CLK | cm2 | 0.50 | 0.50 |
+| MPWD2, MNWD2 | mwp2, mwn2 (data) | nd2 | nd2 | 0.50 | 0.40 |
+| MPSC0, MNSC0 | s0 from swp0, swn0 (clock) | cs0 | CLK | 0.50 | 0.50 |
+| MPSD0, MNSD0 | swp0, swn0 (data) | m1 | m1 | 0.50 | 0.40 |
+| MPSC1, MNSC1 | s1 from swp1, swn1 (clock) | cs1 | CLK | 0.50 | 0.50 |
+| MPSD1, MNSD1 | swp1, swn1 (data) | m0 | m0 | 0.50 | 0.40 |
+| MPSC2, MNSC2 | s2 from swp2, swn2 (clock) | cs2 | CLK | 0.50 | 0.50 |
+| MPSD2, MNSD2 | swp2, swn2 (data) | m3 | m3 | 0.50 | 0.40 |
+| MPSC3, MNSC3 | s3 from swp3, swn3 (clock) | cs3 | CLK | 0.50 | 0.50 |
+| MPSD3, MNSD3 | swp3, swn3 (data) | m2 | m2 | 0.50 | 0.40 |
+| MPIM0, MNIM0 | cm0 | CLK | CLK | 0.40 | 0.30 |
+| MPIM1, MNIM1 | cm1 | CLK | CLK | 0.40 | 0.30 |
+| MPIM2, MNIM2 | cm2 | CLK | CLK | 0.40 | 0.30 |
+| MPIM3, MNIM3 | cm3 | CLK | CLK | 0.40 | 0.30 |
+| MPIS0, MNIS0 | cs0 | CLK | CLK | 0.40 | 0.30 |
+| MPIS1, MNIS1 | cs1 | CLK | CLK | 0.40 | 0.30 |
+| MPIS2, MNIS2 | cs2 | CLK | CLK | 0.40 | 0.30 |
+| MPIS3, MNIS3 | cs3 | CLK | CLK | 0.40 | 0.30 |
+| MPQ, MNQ | Q | s1 | s1 | 1.12 | 0.74 |
+
+In the clocked NANDs the two data PMOS sit in parallel between VDD and `mwp1` (`mwp3`), and the NMOS run in series from the storage node to VSS in the order clock device, RESET_B device, D device. The flop has 86 devices.
+
+The core devices of both latches are 0.50 um, PMOS and NMOS alike, as chosen by the core width sweep (section "DICE_DFFR_X1"). That sweep ran on the schematic at slow_1p08V_125C with 1 fF from each storage node to ground in place of wiring, since the flop has no layout to give wiring capacitance yet. A 0.50 um core is the widest that captured there with margin, and its least pair charge is 6.47 fC in the master and 5.74 fC in the slave. A 0.60 um core also captured, but on the steep part of the write-time curve, and a 0.74 um core did not capture.
+
+The flip-flop is not drawn yet, so it has no width. Placements of 60 to 93 columns were routed with the project's negotiated-congestion router on the cell's five Metal1 lanes and seven Metal2 rows, and the best still left 12 grid points shared after 600 rounds (*Cells*, "DICE_DFFR_X1"). Its capture and reset rows therefore run in `signoff` on the schematic only for now, and there are no figures on an extracted netlist.
+
+### Capture
+
+The capture bench (`benches/cells/dice_dffr_capture.sp`) shows that both write paths overpower their cores. It adds 1 fF from each of the eight storage nodes to ground and holds RESET_B high. CLK and D have 100 ps ramps from rail to rail, and each CLK phase lasts 1.5 ns. The bench starts from the operating point with CLK and D low, so the open master holds 0, and the rising CLK edge at 0.5 ns copies it into the slave, whose starting state is not set. D then turns opposite the stored bit 0.5 ns after every rising CLK edge.
+
+| write | edge (ns) | latch | bit before | bit after |
+|---|---|---|---|---|
+| 1 | CLK falls at 2.0, D high | master | 0 | 1 |
+| 2 | CLK rises at 3.5 | slave | 0 | 1 |
+| 3 | CLK falls at 5.0, D low | master | 1 | 0 |
+| 4 | CLK rises at 6.5 | slave | 1 | 0 |
+| 5 | CLK falls at 8.0, D high | master | 0 | 1 |
+
+Levels are read on Q and on the eight storage nodes 50 ps before every CLK edge from 2.0 ns on and at the end of the run (1.95, 3.45, 4.95, 6.45, 7.95 and 9.45 ns). D is opposite the stored bit at each of these instants. While CLK is high both latches hold the bit against it with the master closed, and while CLK is low the slave holds the bit and the open master holds D. The bench prints four figures:
+
+- `failures` counts the levels, out of 54, that lie further from their rail than 10% of the supply.
+- `hold_error_pct` is the greatest distance from its rail, in percent of the supply, of a net that holds the stored bit: Q and the slave's nodes at all six instants, and the master's nodes at the three instants with CLK high.
+- `write_ps` is the worse of the two slave writes (2 and 4). Each runs from the 50% point of the rising CLK edge to the moment the last of `s0` to `s3` crosses 50% of the supply. It covers the slave's CLK inverters, its writers and its core. It leaves out the master, which was written 1.5 ns earlier, and the output inverter, so it is not the clock-to-Q delay.
+- `master_write_ps` is the worst of the three master writes (1, 3 and 5). Each runs from the 50% point of the falling CLK edge, which opens the master with D already changed and the NANDs settled, to the last of `m0` to `m3` crossing 50%. It is not the time from a D edge that a setup time would measure.
+
+A node that never crosses is given the end of the run, and the run is also void for its failed measure.
+
+DICE_DFFR_X1 is not yet in the library's cell list of the committed configuration, and `signoff` refuses a bench that instantiates none of the listed cells ("bench dffr_capture instantiates none of the cells"). The figures below were therefore made with `signoff` itself on the schematic, from a copy of the configuration with DICE_DFFR_X1 added to `[library] cells` (`signoff/scratch_dffr.toml`, not committed), by `signoff sim signoff/scratch_dffr.toml dffr_capture --schematic --corner CORNER` on 2026-12-20:
+
+| corner | failures | hold_error_pct | write_ps | master_write_ps |
+|---|---|---|---|---|
+| typ_1p20V_25C | 0 | 0.0046 | 157.10 | 214.38 |
+| slow_1p08V_125C | 0 | 0.010 | 240.12 | 325.90 |
+| fast_1p32V_m40C | 0 | 0.0022 | 116.21 | 157.16 |
+
+Each `signoff sim` run replaces the previous run's folder, so only the fast corner's log was left to read single nodes from. There the slowest slave node is `s0` rising as 1 is written (116 ps), and the slowest master nodes are `m0` and `m2` rising as 1 is written (157 ps).
+
+To find the margin of each write path, the clock and data devices of the slave's four writers, and separately the clock, data and reset devices of the master's four writers, were scaled together in copies of the schematic, with the NANDs, cores and inverters unchanged and no width under 0.15 um (rule Act.a). The capture bench ran at the slow corner on 2026-12-20. These runs were made on the earlier draft of the schematic, with four shared CLK inverters and cores of 0.35 um (PMOS) and 0.32 um (NMOS), through a schematic runner that is no longer in the repository, and they have not been repeated on the current schematic. Their 100% row is the earlier draft's, not the table above. They are not part of CI.
+
+| writer widths | slave writers scaled: write_ps | master writers scaled: master_write_ps |
+|---|---|---|
+| 100% | 198.18 | 241.95 |
+| 80% | 234.77 | 303.64 |
+| 60% | 310.14 | 471.74 |
+| 50% | 408.82 | 823.71 |
+| 40% | 532.54 | master not written, 22 failures |
+
+On the earlier draft the slave's writers wrote without a failure down to 40%. The master's writers had the smaller margin, and at 40% of their widths the master was not written at all.
+
+### Reset
+
+The reset bench (`benches/cells/dice_dffr_reset.sp`) clears the flop in both CLK phases with D at both levels, with 1 fF added on every storage node as in the capture bench. CLK rises every 6 ns from 3 ns, with 3 ns phases and 100 ps ramps. The flop captures 1 before every reset, and RESET_B is low for 1 ns from 0.75 ns into a CLK phase. The rising CLK edge that follows each reset must capture 1.
+
+| reset | RESET_B low (ns) | CLK | D | next rising CLK edge (ns) |
+|---|---|---|---|---|
+| 1 | 3.75 to 4.75 | high | high | 9 |
+| 2 | 9.75 to 10.75 | high | low from 9.25, high again from 13 | 15 |
+| 3 | 18.75 to 19.75 | low | high | 21 |
+| 4 | 24.75 to 25.75 | low | low from 21.25, high again from 26.25 | 27 |
+
+Levels are read on Q and on the eight storage nodes at 18 instants and sorted into three groups. The end of each reset, 50 ps before RESET_B rises, is a clear check, at which every net must be at its cleared rail. From RESET_B's rise to the next rising CLK edge there are seven release checks, at the end of each CLK phase and just before D rises, at which the slave and Q must still be cleared and the master must hold its reset value or, once open to a high D, that D. The state before each reset and after the next rising edge gives seven capture checks, at which the flop must hold 1 (the master holds 0 before reset 4, because D is low). The bench prints six figures:
+
+- `clear_failures`, `release_failures` and `capture_failures` count the levels of each group, out of 36, 63 and 63, that lie further from their rail than 10% of the supply.
+- `reset_to_q_ps` is the worst time over the four resets from the 50% point of RESET_B's falling edge to Q's 50% crossing.
+- `clear_ps` is the worst time from the same point to the last storage node's 50% crossing. The master of reset 4 is already at its reset value, so only the slave's nodes are timed there.
+- `release_error_pct` is the greatest distance of a cleared net from its rail, in percent of the supply, from the start of RESET_B's rise to the next edge that may change it: the next rising CLK edge for the slave and Q, and for the master the falling CLK edge after resets 1 and 2 (kept on to the rise of D after reset 2) and the rise of D after reset 4. The master of reset 3 opens to a high D as RESET_B rises and is not included.
+
+The bench ran in the same way as the capture bench, with `signoff sim signoff/scratch_dffr.toml dffr_reset --schematic --corner CORNER` on 2026-12-20:
+
+| corner | clear_failures | release_failures | capture_failures | reset_to_q_ps | clear_ps | release_error_pct |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 0 | 0 | 0 | 254.38 | 226.48 | 2.46 |
+| slow_1p08V_125C | 0 | 0 | 0 | 394.71 | 350.89 | 2.92 |
+| fast_1p32V_m40C | 0 | 0 | 0 | 166.97 | 150.98 | 1.94 |
+
+As for the capture bench, only the fast corner's log was left to read single nodes from, and there a reset with CLK high is the slow case. The slave's writers are then open and copy the master, so the slave clears only once the master has cleared, and until then the writer of `s1` pulls against its forcing PMOS. In reset 2, `m1` and `m3` cross at 75 ps, `m0` and `m2` at 123 ps, the slave's nodes between 140 and 151 ps (`s0` last) and Q at 167 ps. With CLK low the slave clears through its forcing devices alone, Q falls at 109 ps, and `s0` is again the last node, at 138 ps. The largest release error at the fast corner, 26 mV on `m1` and `m3`, comes when CLK falls after reset 2 and the master's writers open with D low, and the slave's nodes move by at most 7 mV, when CLK falls.
+
+On the earlier draft of the schematic (shared CLK inverters, 0.35 um and 0.32 um cores), through the same removed runner on 2026-12-20 and not as part of CI, the slow corner gave a reset-to-Q time of 418.83 ps with the four forcing PMOS at 80% of their width (0.24 um), and 470.70 ps at the kit's least width of 0.15 um, half the schematic's 0.30 um. On that draft, with the gates of the forcing PMOS of `s1` and `s3` tied to VDD, the slave was not cleared when CLK was low (10 clear and 15 release failures), Q's crossing measure failed, and the run failed. None of these has been repeated on the current schematic.
+
 ## Limits
 
 | limit | value | reason |
@@ -195,5 +346,13 @@ A copy of the latch with one feedback connection cut must upset where the intact
 | recovery and two-hit window (stretch) | 1,000 ps each | the delay at which the bench judges a strike; they are reported, and gate nothing |
 | strike bench at one corner (stretch) | 420 transients and 120 s | the budget of the latch's study at the slow corner on two cores, where 398 transients ran in 116.6 s |
 | storage node spacing | 1.5 um | one strike must not reach two storage nodes, since any pair can upset the latch. The figure is the plan's (*elm-shield architecture*, Hardening study), and it sets a width floor of about 15 sites for four nodes. It applies to every pair that the screening finds sensitive |
+| DICE_DFFR_X1 capture failures (`dffr_capture_failures`) | 0 | the latch's band, read at the end of every CLK phase on both latches and Q |
+| DICE_DFFR_X1 hold error (`dffr_hold_error`) | 10% | the same band, over the nets that hold the stored bit |
+| DICE_DFFR_X1 slave write time (`dffr_write_time`) | 400 ps | twice the slow-corner figure on the first draft of the schematic (198.18 ps), rounded up to 10 ps, as the latch's write time was set. The present schematic gives 240.12 ps. It leaves room for the wiring of the drawn cell, and on that draft slave writers at half their widths exceeded it (408.82 ps) |
+| DICE_DFFR_X1 master write time (`dffr_master_write_time`) | 490 ps | twice the slow-corner figure on the first draft of the schematic (241.95 ps), rounded up. The present schematic gives 325.90 ps. On that draft, master writers at 60% of their widths stayed within it (471.74 ps) and at half exceeded it (823.71 ps) |
+| DICE_DFFR_X1 reset failures (`dffr_reset_clear_failures`, `dffr_reset_release_failures`, `dffr_reset_capture_failures`) | 0 each | the same band. A reset must clear all eight nodes in either CLK phase, no node may move back after RESET_B rises, and the next rising CLK edge must capture 1 (review finding R2) |
+| DICE_DFFR_X1 reset to Q (`dffr_reset_to_q`) | 730 ps | twice the slow-corner figure on the first draft of the schematic (364.07 ps, with CLK high), rounded up. The present schematic gives 394.71 ps. It lies inside the bench's 1 ns RESET_B pulse, so a slow reset fails this row before it fails a clear check. On that draft, forcing PMOS at the kit's least width still reset in 470.70 ps, so the row guards against the drawn cell's wiring and a lost reset path more than against the forcing width |
+| DICE_DFFR_X1 clear time (`dffr_clear_time`) | 650 ps | twice the slow-corner figure on the first draft of the schematic (320.38 ps), rounded up. The present schematic gives 350.89 ps |
+| DICE_DFFR_X1 release error (`dffr_release_error`) | 10% | the band of the level checks, held over the whole time after RESET_B rises so that a glitch between checks also fails |
 
-The capture limits apply at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, on the netlist that `signoff extract` writes from the layout. The strike limits apply at the same three corners on the kpex netlist, except the screening rows, which apply at slow_1p08V_125C only.
+The capture limits apply at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, on the netlist that `signoff extract` writes from the layout. So do the capture and reset limits of DICE_DFFR_X1, which until its layout lands have been met on the schematic only, and which `signoff` runs once the cell is in the library's cell list. The strike limits apply at the same three corners on the kpex netlist, except the screening rows, which apply at slow_1p08V_125C only.
