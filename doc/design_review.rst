@@ -144,7 +144,7 @@ A bench written apart from the project's struck the drawn latch's kpex netlist a
      - DICE_LATCH_X1 as first drawn ran its data through two chains (D to ``d1`` to ``d0``, D to ``d3`` to ``d2``). With D at 0 held for more than 1 ns at ss, a 2 pC strike on ``x1`` from 800 to 100 ps before GATE's 50% point pulled ``x1`` to -0.95 V and, through the open write gate, ``d1`` to -0.7 V. ``d0`` rose and wrote ``x0`` to 1, ``x3`` followed, and the latch closed storing 1. The project's own bench, run on the latch as it was drawn, found 18 of 182 timed strikes upset it at ss (``x1`` and ``d1`` from -800 to -100 ps, ``x3`` and ``d3`` from -600 to -100 ps, all with D at 0).
      - high
      - Every storage node has a data path of its own from the pin, and no node of one path drives a device of another. The latch was redrawn with a clocked-inverter writer for each node: ``x1`` and ``x3`` take D at the gates of their data devices, ``x0`` and ``x2`` each take an inverter of D of their own, and the stack node between a data device and a clock device belongs to one writer. The redraw holds 38 devices in 37 sites.
-     - The ``strike_closing_edge`` row of ``signoff run``, slow corner: every storage and driver node struck at 2 pC at 800, 600, 400, 200 and 100 ps before GATE's 50% point, at it and 50 ps after, in both stored values, 266 runs in all. The redrawn latch holds all of them.
+     - The ``strike_closing_edge`` row of ``signoff run``, slow corner: every storage and driver node struck at 2 pC at 800, 600, 400, 200 and 100 ps before GATE's 50% point, at it and 50 ps after, in both stored values, 266 runs in all. The redrawn latch holds all of them with Q unloaded.
    * - R16
      - DICE_DFFR_X1 has 63 constraint values a corner. At the latch's three runs a value and 0.93 s a run, its characterisation alone takes 8.3 min on two cores against 5 min, and the screening 2.8 to 6.7 min against 3 min, so CI came to 61 to 76 min on two cores.
      - high
@@ -208,5 +208,5 @@ These came up while DICE_LATCH_X1 was characterised, routed and struck. Each cha
    * - P7
      - With 0.30 um core devices, the redrawn latch storing 0 was struck on ``x1`` 100 ps before GATE fell. The strike held ``x1`` near -0.9 V for about 450 ps, and once the latch had closed only the core pull-up of ``x1`` brought it back, against the load of the output inverter. ``x1`` stood at 0.62 V and Q at 0.84 V when the bench judged the run, 1 ns after the edge, so the run counted as an upset (1 of 266), though the latch did not flip.
      - medium
-     - Core devices as large as a gate contact on lanes A and F allows, 0.32 um NMOS and 0.35 um PMOS. In the same run ``x1`` then stood at 0.72 V and Q at 0.27 V on a copy of the kpex netlist with the wider PMOS, and the redrawn latch holds all 266 timed strikes.
+     - Core devices as large as a gate contact on lanes A and F allows, 0.32 um NMOS and 0.35 um PMOS. In the same run ``x1`` then stood at 0.72 V and Q at 0.27 V on a copy of the kpex netlist with the wider PMOS, and the redrawn latch holds all 266 timed strikes with Q unloaded.
      - The ``strike_closing_edge`` row of ``signoff run``, and the ``recovery_x1`` row, which gives ``x1``'s recovery after a 2 pC strike with GATE low.

@@ -464,6 +464,9 @@ def page(spec, timing, size, spacing, fault, *, liberty_path, written, spacing_w
         brackets(spec, "kit_critical_charge_brackets",
                  "every kit value was held by a run at 0.9 Q and upset by a run at 1.1 Q on its node."),
         "",
+        f"The three corners do not bound the critical charge. Slow devices at 1.08 V and -40 C give less than {SLOW}, "
+        "and the bench does not run there.",
+        "",
         *spacing_section(spacing, spacing_written),
         f"## Strikes at {charge:g} pC, {SLOW} (latch_strike bench)",
         "",
@@ -479,6 +482,10 @@ def page(spec, timing, size, spacing, fault, *, liberty_path, written, spacing_w
         + ", ".join(f"{spec[f'recovery_{node}'][SLOW]:.0f}" for node in storage) + f" ps for {', '.join(storage)} | `recovery_x0` to `recovery_x3` |",
         f"| the same, then {strike.SECOND * 1e15:g} fC on the node's least pair partner | no upset from "
         + ", ".join(f"{spec[f'two_hit_{node}'][SLOW]:.0f}" for node in storage) + " ps after the first strike | `two_hit_x0` to `two_hit_x3` |",
+        "",
+        "Q is unloaded in these runs. With a load on Q, a strike on x1 keeps Q on the wrong side past the instant at which the bench "
+        "judges the run, while the core keeps the bit. The closing-edge row fails with one gate input on Q, and the "
+        "single-node row fails with Q at 300 fF. The bench runs neither load.",
         "",
         *fault_section(fault, slow["strike_single_node"]),
         "## Checks of the study (latch_strike bench)",

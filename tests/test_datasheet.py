@@ -286,11 +286,14 @@ def test_page_gives_every_figure(inputs, capsys):
     assert "| least pair over the kit (ratio) | 0.59 | 0.56 | 0.64 |" in page
     assert "`critical_charge_brackets` is 0 at every corner" in page
     assert "`kit_critical_charge_brackets` is 0 at every corner" in page
+    assert "The three corners do not bound the critical charge. Slow devices at 1.08 V and -40 C give less than slow_1p08V_125C" in page
     assert "0 upsets in 8 runs" in page and "0 upsets in 30 runs" in page and "0 failures to hold D again in 20 runs" in page
     assert "| one storage or driver node across the falling GATE edge, at -800, -600, -400, -200, -100, +0, +50 ps | 0 upsets in 266 runs |" in page
     assert "| 856, 998, 865, 854 ps for x0, x1, x2, x3 | `recovery_x0` to `recovery_x3` |" in page
     assert "| no upset from 778, 769, 741, 722 ps after the first strike | `two_hit_x0` to `two_hit_x3` |" in page
     assert "up to 900 ps" in page and "7.43 %" in page
+    assert "`two_hit_x0` to `two_hit_x3` |\n\nQ is unloaded in these runs. With a load on Q, a strike on x1 keeps Q" in page
+    assert "The closing-edge row fails with one gate input on Q, and the single-node row fails with Q at 300 fF." in page
     assert "0.00556 % (typ_1p20V_25C), 0.00812 % (slow_1p08V_125C), 0.00555 % (fast_1p32V_m40C)" in page
     assert "1.07 times" in page
     assert "differ in 0 devices" in page

@@ -44,7 +44,7 @@ WINDOW_STEPS = 8                # leaves a bracket of 9.4 ps
 MARKS = [STRIKE + k * 1e-12 for k in range(11)] + [STRIKE + 10e-12 + k * 2.5e-12 for k in range(1, 9)]
 
 # SEARCH
-SCREENING_CORNER = "slow_1p08V_125C"   # charge is least here
+SCREENING_CORNER = "slow_1p08V_125C"   # charge is least of the three corners
 SCREEN = 2e-12                  # screening charge and the top of every bisection
 STEPS = 14                      # leaves a bracket of 0.12 fC
 BELOW, ABOVE = 0.9, 1.1

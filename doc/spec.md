@@ -97,13 +97,13 @@ The writers write within the limit at half their widths and past it at 40%, so t
 
 The hardening study strikes the latch in ngspice on the netlist that klayout-pex extracts from its layout (2.5D engine, coupling capacitance kept). The layout that kpex reads is the latch with a TAP cell abutted on its left, flattened into one top cell of the latch's name, because a row cell ties neither its NWell nor its substrate, and without the tap kpex's LVS does not match the schematic. Every net of the latch carries a label, so the kpex netlist names `x0` to `x3`, `gb0` to `gb3`, `db0`, `db2`, `wn0` to `wn3` and `wp0` to `wp3` as the schematic does.
 
-A strike is a current of the double-exponential form, I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)), with tr = 5 ps and tf = 100 ps. It draws charge from a node at 1 and drives it into a node at 0. The latch is written with GATE high, GATE falls at 0.1 ns, and the strike starts at 0.3 ns. The cell is judged 1 ns after the peak of the pulse, on the four storage nodes and on Q, and it has upset when any of them is past the midpoint of the supply on the side opposite its stored value. The charge that the source delivered is integrated up to that time in the same run and must equal Q within 1%.
+A strike is a current of the double-exponential form, I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)), with tr = 5 ps and tf = 100 ps. It draws charge from a node at 1 and drives it into a node at 0. The latch is written with GATE high, GATE falls at 0.1 ns, and the strike starts at 0.3 ns. The cell is judged 1 ns after the peak of the pulse, on the four storage nodes and on Q, and it has upset when any of them is past the midpoint of the supply on the side opposite its stored value. Q carries no load in any strike run. The charge that the source delivered is integrated up to that time in the same run and must equal Q within 1%.
 
 Every transient states a maximum step of 10 ps. The pulse rises in less than one such step, so a source with corners every 1 ps over the first 10 ps of the pulse and every 2.5 ps up to 30 ps makes the simulator land on the rise. Without it the kit latch's delivered charge came out 1.9% short at the fast corner, in runs where the cell was quiet enough for 10 ps steps.
 
 #### Screening
 
-Screening runs at slow_1p08V_125C only. Charge is least at the slow corner (the least pair charge below is 5.01 fC there, 7.32 fC at typ_1p20V_25C and 10.86 fC at fast_1p32V_m40C), and screening is most of the study's runs. At 2 pC it strikes:
+Screening runs at slow_1p08V_125C only. Of the three corners, charge is least at the slow corner (the least pair charge below is 5.01 fC there, 7.32 fC at typ_1p20V_25C and 10.86 fC at fast_1p32V_m40C), and screening is most of the study's runs. Slow devices at 1.08 V and -40 C give a lower charge than slow_1p08V_125C. Neither screening nor any other bench of the project runs there. At 2 pC it strikes:
 
 - every pair of storage nodes, in both stored states, with GATE low (12 runs). A pair that upsets is a sensitive target. All six pairs upset in at least one state, eight targets in all;
 - every storage node alone, in both states, with GATE low (8 runs). The cell must hold;
@@ -115,7 +115,7 @@ A 2 pC hit keeps its node off the rail for 750 to 1,080 ps at the slow corner, a
 
 The list of sensitive targets is committed in `benches/cells/strike_charges.toml`, and the screening must find the same list.
 
-The stack node of a writer is struck toward the rail that its storage node leaves, because that is the side on which the clock device, opened by a node pushed past a rail, can pull the storage node after it. On the first drawing, with two data chains, 18 of the then 182 timed runs upset the latch (`x1` and `d1` with D at 0 from 800 to 100 ps before the edge, `x3` and `d3` from 600 to 100 ps, in `signoff sim` at slow_1p08V_125C on 2026-12-20). The redrawn latch holds all 266.
+The stack node of a writer is struck toward the rail that its storage node leaves, because that is the side on which the clock device, opened by a node pushed past a rail, can pull the storage node after it. On the first drawing, with two data chains, 18 of the then 182 timed runs upset the latch (`x1` and `d1` with D at 0 from 800 to 100 ps before the edge, `x3` and `d3` from 600 to 100 ps, in `signoff sim` at slow_1p08V_125C on 2026-12-20). The redrawn latch holds all 266 with Q unloaded. With one gate input on Q, the strike on `x1` 100 ps before the edge with the latch storing 0 fails the row, because Q is still past the midpoint at the judge instant, while the core keeps the bit. No bench of the project loads Q.
 
 #### Recovery
 
@@ -156,7 +156,7 @@ Opposite-valued neighbours in state 1 (`x0` and `x3`) are the weakest pair at ev
 
 The drawn core is 0.32 um (NMOS) and 0.35 um (PMOS), which the kpex netlist gives 5.01 fC at the slow corner, between the sweep's first two rows. A wider core raises the least pair charge by about 1 fC for each 0.1 um, and the sweep's widest core that the capture bench passes is 0.60 um, at 472 ps on the schematic, which leaves little room under the 510 ps limit once the cell's own wiring is extracted. The drawn placement contacts each cut core column on the lanes next to the diffusion, and those contacts need core devices of at most 0.32 and 0.35 um. With the contacts on the next lanes inward no placement that was tried routed within the locked area goal, so the wider core stays listed as pending.
 
-The least pair charge is below the kit latch's least single-node charge at every corner (5.01 against 8.30 fC at the slow corner). The DICE core gains over the kit latch only because one strike must reach two of its nodes, which the node spacing below is there to prevent, and because no single node upsets it at 2 pC, across the closing edge included.
+The least pair charge is below the kit latch's least single-node charge at every corner (5.01 against 8.30 fC at the slow corner). The DICE core gains over the kit latch only because one strike must reach two of its nodes, which the node spacing below is there to prevent, and because no single node flips its stored bit at 2 pC, across the closing edge included.
 
 ### Node spacing
 
