@@ -3,7 +3,7 @@
 
 DICE_LATCH_X1 is a transparent-high D latch that holds its bit in a DICE storage core of four interlocked nodes (x0 to x3). Q follows D while GATE is high and holds while GATE is low. Each storage node is written by a clocked inverter of its own, from D for x1 and x3 and from an inverter of D of its own for x0 and x2.
 
-Spec figures from `signoff run signoff/elm_shield.toml`, spec table written 2026-12-20 15:05 UTC, commit 7355700 with uncommitted changes. Liberty figures from `lib/elm_shield_typ_1p20V_25C.lib` (built by `make views`).
+Spec figures from `signoff run signoff/elm_shield.toml`, spec table written 2026-12-21 04:26 UTC, commit 2077f0b. Liberty figures from `lib/elm_shield_typ_1p20V_25C.lib` (built by `make views`).
 
 ## Pins (typical Liberty)
 
@@ -47,9 +47,11 @@ A GATE high pulse must last 148 ps at a GATE slew of 18.6 ps. Leakage (`cell_lea
 `critical_charge_brackets` is 0 at every corner, so every value was held by runs at 0.9 Q on all of the node's sensitive pairs and upset by a run at 1.1 Q on its least pair.
 `kit_critical_charge_brackets` is 0 at every corner, so every kit value was held by a run at 0.9 Q and upset by a run at 1.1 Q on its node.
 
+The three corners do not bound the critical charge. Slow devices at 1.08 V and -40 C give less than slow_1p08V_125C, and the bench does not run there.
+
 ## Storage node spacing (make spacing)
 
-The least distance between the drain diffusions of each sensitive pair was measured by `make spacing` from `build/gds/DICE_LATCH_X1.gds`, file written 2026-12-20 12:53 UTC.
+The least distance between the drain diffusions of each sensitive pair was measured by `make spacing` from `build/gds/DICE_LATCH_X1.gds`, file written 2026-12-21 04:18 UTC.
 
 | Pair | Least drain spacing (um) | Meets the 1.5 um minimum |
 |---|---|---|
@@ -72,6 +74,8 @@ The least distance between the drain diffusions of each sensitive pair was measu
 | every one-node strike above that held | 7.02 % of the supply from a rail 1 ns after the peak, at worst | `strike_hold_error` |
 | one storage node, GATE low, until it stays within 10% of its rail | 848, 989, 857, 846 ps for x0, x1, x2, x3 | `recovery_x0` to `recovery_x3` |
 | the same, then 20 fC on the node's least pair partner | no upset from 769, 769, 741, 722 ps after the first strike | `two_hit_x0` to `two_hit_x3` |
+
+Q is unloaded in these runs. With a load on Q, a strike on x1 keeps Q on the wrong side past the instant at which the bench judges the run, while the core keeps the bit. The closing-edge row fails with one gate input on Q, and the single-node row fails with Q at 300 fF. The bench runs neither load.
 
 ## Broken feedback (faults check of signoff)
 
